@@ -1,9 +1,8 @@
 * itadeg loops: follower and common-mode loop margins by double injection
-.param vdd=3.3 vcm=1.3
+.param vdd=3.3 vcm=1.3 cgnd=0
 
 .include ../cells/itadeg.spice
 .include ../cells/itadeg_core.spice
-.include ../cells/itadeg_input.spice
 .include ../cells/itadeg_transfer.spice
 .include ../cells/itadeg_cmfb.spice
 .include ../cells/itadeg_output.spice
@@ -18,16 +17,17 @@ vn sn 0 dc {vcm}
 rsp sp INP 1k
 rsn sn INN 1k
 
-* ADC load
+* ADC load, with the sampling capacitors' share from each output to ground
 rl OUTP OUTN 20k
 cl OUTP OUTN 2p
+cgp OUTP 0 {cgnd}
+cgn OUTN 0 {cgnd}
 
-* leaf blocks wired as in the top level, with FP, FN and VCMFB split at the breaks
-xcore INP INN XP XN FPC FNC OP ON 0 itadeg_core
-xinput VDD 0 XP XN FP FN YP YN VBN VBP VBN2 itadeg_input
-xtransfer VDD 0 YP YN OP ON VCMFB VBN VBP VBN3 itadeg_transfer
+* leaf blocks wired as in the top level, with FPD-FP, FND-FN and VCMFB split at the breaks
+xcore VDD 0 INP INN XP XN FPC FNC FP FN GP GN OP ON MID VBN VBP VBN2 EN ENB itadeg_core
+xtransfer VDD 0 GP GN OP ON VCMFB VBN VBP VBN3 ENB itadeg_transfer
 xcmfb VDD 0 OUTP OUTN VCMFBC VBP ENB itadeg_cmfb
-xoutput VDD 0 OP ON OUTP OUTN VBN itadeg_output
+xoutput VDD 0 OP ON OUTP OUTN VBN ENB itadeg_output
 xbias VDD 0 EN ENB VBN VBP VBN2 VBN3 itadeg_bias
 
 * injection at each break, plus terminal on the probed net
@@ -58,6 +58,9 @@ destroy
 * Tian's double injection (Tian, Visvanathan, Hantgan and Kundert, Striving for
 * Small-Signal Stability). T is the return ratio, positive at DC for a negative
 * feedback loop, so the phase margin is 180 degrees plus its phase at |T| = 1.
+* The follower pair's common and differential modes come from the same runs by
+* superposition: injecting at both breaks with signs (1, s) gives, in the mode
+* coordinate (a + s b)/2, the sum of the own-side terms plus s times the cross terms.
 .control
 * forbid the transient fallback of a failed operating point
 optran 1 1 1 0 0 0
@@ -70,31 +73,50 @@ if opsize lt 1
   echo loops: no operating point so the run is void
   quit 1
 end
+destroy
 
-set loops = ( inp inn cm )
-set probes = ( fp fn vcmfb )
-
-foreach k 1 2 3
-  set loop = $loops[$k]
-  set probe = $probes[$k]
-
-  * voltage injection
+* voltage and current injection at each break, plots kept for the pair modes
+set vplots = ( )
+set iplots = ( )
+foreach loop inp inn cm
   alter vtian_$loop acmag = 1
-  alter itian_$loop acmag = 0
   ac dec 100 10 10g
-  set vrun = $curplot
-
-  * current injection
   alter vtian_$loop acmag = 0
+  set vplots = ( $vplots $curplot )
   alter itian_$loop acmag = 1
   ac dec 100 10 10g
   alter itian_$loop acmag = 0
+  set iplots = ( $iplots $curplot )
+end
 
-  * return ratio
-  let v1 = {$vrun}.v($probe)
-  let i1 = {$vrun}.i(vtian_$loop)
-  let v2 = v($probe)
-  let i2 = i(vtian_$loop)
+set loops = ( inp inn cm pcm pdm )
+foreach k 1 2 3 4 5
+  set loop = $loops[$k]
+
+  * return ratio of one break, or of a pair mode
+  if $k le 3
+    set probes = ( fp fn vcmfb )
+    set probe = $probes[$k]
+    set vrun = $vplots[$k]
+    set irun = $iplots[$k]
+    let v1 = {$vrun}.v($probe)
+    let i1 = {$vrun}.i(vtian_$loop)
+    let v2 = {$irun}.v($probe)
+    let i2 = {$irun}.i(vtian_$loop)
+  else
+    let s = 1
+    if $k eq 5
+      let s = -1
+    end
+    set vp = $vplots[1]
+    set vn = $vplots[2]
+    set ip = $iplots[1]
+    set in = $iplots[2]
+    let v1 = ({$vp}.v(fp) + {$vn}.v(fn) + s*({$vn}.v(fp) + {$vp}.v(fn)))/2
+    let i1 = ({$vp}.i(vtian_inp) + {$vn}.i(vtian_inn) + s*({$vn}.i(vtian_inp) + {$vp}.i(vtian_inn)))/2
+    let v2 = ({$ip}.v(fp) + {$in}.v(fn) + s*({$in}.v(fp) + {$ip}.v(fn)))/2
+    let i2 = ({$ip}.i(vtian_inp) + {$in}.i(vtian_inn) + s*({$in}.i(vtian_inp) + {$ip}.i(vtian_inn)))/2
+  end
   let t = -1/(1-1/(2*(i1*v2-v1*i2)+v1+i2))
   let tdb = db(t)
   let tph = 180/pi*cph(t)
@@ -140,7 +162,13 @@ foreach k 1 2 3
   end
   let ph_{$loop}_deg = -1000
   meas ac ph_{$loop}_deg find tph at=$&fc
-  let pm = 180 + ph_{$loop}_deg
+  let phc = ph_{$loop}_deg
+  let pm = 180 + phc
+  * A phase that rises from DC (an open-loop pole in the right half plane) meets
+  * the crossover above +180 degrees, and the margin is its distance past +180.
+  if phc gt 0
+    let pm = phc - 180
+  end
   if pm lt -720
     echo loops: $loop phase at crossover not found so the run is void
     quit 1
@@ -148,9 +176,6 @@ foreach k 1 2 3
   let t0 = tdb[0]
   echo pm_{$loop}_deg = $&pm
   echo t0_{$loop}_db = $&t0
-
-  destroy $vrun
-  destroy
 end
 .endc
 .end

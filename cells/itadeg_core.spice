@@ -1,13 +1,47 @@
-* itadeg core: input pair and resistor array
+* itadeg core: follower loops, gain copy and resistor array
 
-.subckt itadeg_core INP INN XP XN FP FN OP ON VSS
+.subckt itadeg_core VDD VSS INP INN XP XN FPD FND FP FN GP GN OP ON MID VBN VBP VBN2 EN ENB
 
 * input pair, halves in own n-wells tied to X
 * 400u/1u per side: 0.15 uA/sq at 60 uA, gm/ID about 14, gm 0.85 mS
-xmip1 FP INP XP XP sg13_hv_pmos w=200u l=1u ng=20
-xmip2 FP INP XP XP sg13_hv_pmos w=200u l=1u ng=20
-xmin1 FN INN XN XN sg13_hv_pmos w=200u l=1u ng=20
-xmin2 FN INN XN XN sg13_hv_pmos w=200u l=1u ng=20
+xmip1 FPD INP XP XP sg13_hv_pmos w=200u l=1u ng=20
+xmin1 FND INN XN XN sg13_hv_pmos w=200u l=1u ng=20
+xmin2 FND INN XN XN sg13_hv_pmos w=200u l=1u ng=20
+xmip2 FPD INP XP XP sg13_hv_pmos w=200u l=1u ng=20
+
+* shunt devices, 60 uA at rest, +/-25 uA of R1 current
+* l=2u keeps the copy error of M2C small, 0.5 uA/sq gives Vov near 0.15 V
+xm2p XP YP VDD VDD sg13_hv_pmos w=240u l=2u ng=24
+xm2n XN YN VDD VDD sg13_hv_pmos w=240u l=2u ng=24
+
+* copies of M2 into G, same size and gate
+xm2cp GP YP VDD VDD sg13_hv_pmos w=240u l=2u ng=24
+xm2cn GN YN VDD VDD sg13_hv_pmos w=240u l=2u ng=24
+
+* sinks at F, 80 uA (8 bias units at l=4u, 384 um2 against flicker noise into M1)
+xm4p FP VBN VSS VSS sg13_hv_nmos w=96u l=4u ng=4
+xm4n FN VBN VSS VSS sg13_hv_nmos w=96u l=4u ng=4
+
+* common-gate devices F to Y, 20 uA, same density as the VBN2 replica
+xm3p YP VBN2 FP VSS sg13_hv_nmos w=10u l=1u
+xm3n YN VBN2 FN VSS sg13_hv_nmos w=10u l=1u
+
+* sources into Y, 20 uA (2 bias units)
+xm5p YP VBP VDD VDD sg13_hv_pmos w=40u l=2u ng=2
+xm5n YN VBP VDD VDD sg13_hv_pmos w=40u l=2u ng=2
+
+* dominant pole of each follower loop, 0.3 pF on top of the M2 and M2C gates
+xcyp VDD YP cap_cmim w=14u l=14u
+xcyn VDD YN cap_cmim w=14u l=14u
+
+* power-down: X and F low, Y high
+* both ends of the input PMOS go to VSS together, so the live bridge on its gate drives no current
+xsxp XP ENB VSS VSS sg13_hv_nmos w=1u l=0.5u
+xsxn XN ENB VSS VSS sg13_hv_nmos w=1u l=0.5u
+xsfp FP ENB VSS VSS sg13_hv_nmos w=1u l=0.5u
+xsfn FN ENB VSS VSS sg13_hv_nmos w=1u l=0.5u
+xsyp YP EN VDD VDD sg13_hv_pmos w=2u l=0.5u
+xsyn YN EN VDD VDD sg13_hv_pmos w=2u l=0.5u
 
 * R1, three units of 668 ohm (2u x 4.9u rppd)
 xr1a XP r1a VSS rppd w=2u l=4.9u
@@ -15,7 +49,7 @@ xr1b r1a r1b VSS rppd w=2u l=4.9u
 xr1c r1b XN VSS rppd w=2u l=4.9u
 
 * R2P, sixteen units, OP to the midpoint
-xr2p01 OP  r2p1 VSS rppd w=2u l=4.9u
+xr2p01 OP r2p1 VSS rppd w=2u l=4.9u
 xr2p02 r2p1 r2p2 VSS rppd w=2u l=4.9u
 xr2p03 r2p2 r2p3 VSS rppd w=2u l=4.9u
 xr2p04 r2p3 r2p4 VSS rppd w=2u l=4.9u
@@ -57,8 +91,14 @@ xrd2 VSS VSS VSS rppd w=2u l=4.9u
 * estimated wire loads
 cwxp XP VSS 40f
 cwxn XN VSS 40f
-cwfp FP VSS 30f
-cwfn FN VSS 30f
+cwfpd FPD VSS 20f
+cwfnd FND VSS 20f
+cwfp FP VSS 20f
+cwfn FN VSS 20f
+cwyp YP VSS 40f
+cwyn YN VSS 40f
+cwgp GP VSS 20f
+cwgn GN VSS 20f
 cwop OP VSS 60f
 cwon ON VSS 60f
 

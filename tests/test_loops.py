@@ -98,6 +98,14 @@ def test_two_pole_margins_swapped(tmp_path):
     check_loop(figures, "inn", 1000, 1e3, 1.5e6)
 
 
+
+@pytest.mark.parametrize("coupling, common, differential", [(0.5, 1500, 500), (-0.5, 500, 1500)])
+def test_pair_modes(tmp_path, coupling, common, differential):
+    code, figures, log = run_case(tmp_path, "loop_pair.sp", f".param coupling={coupling}")
+    assert code == 0, log
+    check_loop(figures, "pcm", common, 1e3, 1e6)
+    check_loop(figures, "pdm", differential, 1e3, 1e6)
+
 def void_case(tmp_path, case, message):
     code, figures, log = run_case(tmp_path, case)
     assert code != 0, log

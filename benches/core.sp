@@ -1,0 +1,40 @@
+* itadeg core: transconductance of the follower pair into O
+.param vdd=3.3 vcm=1.3
+
+.include ../cells/itadeg_bias.spice
+.include ../cells/itadeg_transfer.spice
+
+vdd VDD 0 dc {vdd}
+ven EN 0 dc {vdd}
+
+* bridge legs, 1 V of differential drive
+vp sp 0 dc {vcm} ac 0.5
+vn sn 0 dc {vcm} ac 0.5 180
+rsp sp INP 1k
+rsn sn INN 1k
+
+* core with both loops closed, FPD joined to FP
+xcore VDD 0 INP INN XP XN FP FN FP FN GP GN OP ON MID VBN VBP VBN2 EN ENB itadeg_core
+
+* bias lines and the G loads of the circuit
+xbias VDD 0 EN ENB VBN VBP VBN2 VBN3 itadeg_bias
+xtransfer VDD 0 GP GN OP ON VCMFB VBN VBP VBN3 ENB itadeg_transfer
+
+* common-mode sink bias, a 10 uA diode as in the CM loop at balance
+icm VDD VCMFB 10u
+xdcm VCMFB VCMFB 0 0 sg13_hv_nmos w=3u l=1u
+
+* O held at its common mode, so the meters read the copied current
+vop OP 0 dc 1.9
+von ON 0 dc 1.9
+
+.control
+* stop on a failed operating point rather than fall back to a transient one
+optran 1 1 1 0 0 0
+
+ac lin 1 1k 1k
+let idiff = i(vop) - i(von)
+let gm_ms = 1e3*mag(idiff)
+print gm_ms
+.endc
+.end
