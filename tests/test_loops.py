@@ -7,6 +7,7 @@ import shutil
 import subprocess
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -105,6 +106,27 @@ def test_pair_modes(tmp_path, coupling, common, differential):
     assert code == 0, log
     check_loop(figures, "pcm", common, 1e3, 1e6)
     check_loop(figures, "pdm", differential, 1e3, 1e6)
+
+
+def rhp_answer(gain, zero, pole, pole3):
+    """Crossover and margin of gain (1 + s/zero) / ((1 - s/pole)^2 (1 + s/pole3)), phase unwrapped from DC."""
+    frequency = np.logspace(1, 10, 400001)
+    s = 1j * frequency
+    loop_gain = gain * (1 + s / zero) / ((1 - s / pole) ** 2 * (1 + s / pole3))
+    phase = np.degrees(np.unwrap(np.angle(loop_gain)))
+    index = int(np.flatnonzero(np.abs(loop_gain) < 1)[0])
+    return frequency[index], phase[index] - 180
+
+
+@pytest.mark.parametrize("case, zero, pole", [("loop_rhp.sp", 1e3, 1e4), ("loop_rhp_short.sp", 1e5, 1e3)])
+def test_margin_past_plus_180(tmp_path, case, zero, pole):
+    # two open-loop poles in the right half plane: stable only when the phase has passed +180 at crossover
+    code, figures, log = run_case(tmp_path, case)
+    assert code == 0, log
+    crossover, margin = rhp_answer(100, zero, pole, 1e7)
+    print(f"cm: pm {figures['pm_cm_deg']:.2f} against {margin:.2f}, fc {figures['fc_cm_hz']:.4g} against {crossover:.4g}")
+    assert figures["pm_cm_deg"] == pytest.approx(margin, abs=1.0)
+    assert figures["fc_cm_hz"] == pytest.approx(crossover, rel=0.02)
 
 def void_case(tmp_path, case, message):
     code, figures, log = run_case(tmp_path, case)
