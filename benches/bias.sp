@@ -10,7 +10,7 @@ vload VDDL 0 {vdd}
 ven ENS 0 pwl(0 0 20u 0 20.1u {vdd})
 ren ENS EN 1k
 
-xbias VDD 0 EN ENB VBN VBP VBN2 VBN3 itadeg_bias
+xbias VDD 0 EN ENB VBN VBP VBN2 VBN3 VBNF itadeg_bias
 
 * reference current probe
 vprobe PD 0 1.5
@@ -23,7 +23,7 @@ xloadp VDD VBP VDD VDD sg13_hv_pmos w=20u l=40u
 * M3 with its F node, M1 current from a VBP source
 vy Y 0 2.4
 xm3 Y VBN2 F 0 sg13_hv_nmos w=10u l=1u
-xm4 F VBN 0 0 sg13_hv_nmos w=48u l=2u ng=8
+xm4 F VBNF 0 0 sg13_hv_nmos w=48u l=2u ng=8
 xm1 F VBP VDDL VDDL sg13_hv_pmos w=120u l=2u ng=6
 
 * M7 with its G node, M2C current from a VBP source

@@ -14,10 +14,10 @@ rsp sp INP 1k
 rsn sn INN 1k
 
 * core with both loops closed, FPD joined to FP
-xcore VDD 0 INP INN XP XN FP FN FP FN GP GN OP ON MID VBN VBP VBN2 EN ENB itadeg_core
+xcore VDD 0 INP INN XP XN FP FN FP FN GP GN OP ON MID VBNF VBP VBN2 EN ENB itadeg_core
 
 * bias lines and the G loads of the circuit
-xbias VDD 0 EN ENB VBN VBP VBN2 VBN3 itadeg_bias
+xbias VDD 0 EN ENB VBN VBP VBN2 VBN3 VBNF itadeg_bias
 xtransfer VDD 0 GP GN OP ON VCMFB VBN VBP VBN3 ENB itadeg_transfer
 
 * common-mode sink bias, a 10 uA diode as in the CM loop at balance

@@ -3,7 +3,7 @@
 .subckt itadeg VDD VSS INP INN OUTP OUTN EN
 
 * follower loops, gain copy and resistor array, with the loop breaks FPD-FP and FND-FN joined here
-xcore VDD VSS INP INN XP XN FP FN FP FN GP GN OP ON MID VBN VBP VBN2 EN ENB itadeg_core
+xcore VDD VSS INP INN XP XN FP FN FP FN GP GN OP ON MID VBNF VBP VBN2 EN ENB itadeg_core
 
 * folded cascode into R2
 xtransfer VDD VSS GP GN OP ON VCMFB VBN VBP VBN3 ENB itadeg_transfer
@@ -15,6 +15,6 @@ xcmfb VDD VSS OUTP OUTN VCMFB VBP ENB itadeg_cmfb
 xoutput VDD VSS OP ON OUTP OUTN VBN ENB itadeg_output
 
 * reference and enable
-xbias VDD VSS EN ENB VBN VBP VBN2 VBN3 itadeg_bias
+xbias VDD VSS EN ENB VBN VBP VBN2 VBN3 VBNF itadeg_bias
 
 .ends itadeg

@@ -1,6 +1,6 @@
 * itadeg bias
 
-.subckt itadeg_bias VDD VSS EN ENB VBN VBP VBN2 VBN3
+.subckt itadeg_bias VDD VSS EN ENB VBN VBP VBN2 VBN3 VBNF
 
 * enable inverter
 * static gate, sized only to drive the switch gates within tens of ns
@@ -30,6 +30,13 @@ xrc2 S2 VSS VSS rppd w=1u l=219u
 * 239 squares (62 kohm) put G at 0.60 V
 xrc3 S3 VSS VSS rppd w=1u l=239u
 
+* fold sink line
+* M4 has a diode of its own, because coupling from G and OUT into a shared VBN closed a
+* positive loop around the follower pair's common mode (two right-half-plane poles)
+xmp5 VBNF VBP VDD VDD sg13_hv_pmos w=40u l=2u ng=2
+* two units at 20 uA halve the line impedance against the M4 gates
+xmn5 VBNF VBNF VSS VSS sg13_hv_nmos w=12u l=2u ng=2
+
 * start-up
 * the sensor sinks several times the load current once VBN is up, so ST drops to about 10 mV
 xms1 ST VBN VSS VSS sg13_hv_nmos w=6u l=2u
@@ -43,6 +50,7 @@ xms4 VBP ST VSS VSS sg13_hv_nmos w=1u l=1u
 xmd1 VBN ENB VSS VSS sg13_hv_nmos w=1u l=0.5u
 xmd2 VBN2 ENB VSS VSS sg13_hv_nmos w=1u l=0.5u
 xmd3 VBN3 ENB VSS VSS sg13_hv_nmos w=1u l=0.5u
+xmd5 VBNF ENB VSS VSS sg13_hv_nmos w=1u l=0.5u
 xmd4 VBP EN VDD VDD sg13_hv_pmos w=2u l=0.5u
 
 * estimated wire loads
@@ -50,5 +58,6 @@ cwvbn VBN VSS 50f
 cwvbp VBP VSS 50f
 cwvbn2 VBN2 VSS 50f
 cwvbn3 VBN3 VSS 50f
+cwvbnf VBNF VSS 50f
 
 .ends itadeg_bias
