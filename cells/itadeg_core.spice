@@ -88,18 +88,4 @@ xr2n16 r2n15 ON VSS rppd w=2u l=4.9u
 xrd1 VSS VSS VSS rppd w=2u l=4.9u
 xrd2 VSS VSS VSS rppd w=2u l=4.9u
 
-* estimated wire loads
-cwxp XP VSS 40f
-cwxn XN VSS 40f
-cwfpd FPD VSS 20f
-cwfnd FND VSS 20f
-cwfp FP VSS 20f
-cwfn FN VSS 20f
-cwyp YP VSS 40f
-cwyn YN VSS 40f
-cwgp GP VSS 20f
-cwgn GN VSS 20f
-cwop OP VSS 60f
-cwon ON VSS 60f
-
 .ends itadeg_core
