@@ -18,6 +18,7 @@ xprobe PD VBN 0 0 sg13_hv_nmos w=6u l=2u
 
 * gate loads of the other blocks
 xloadn 0 VBN 0 0 sg13_hv_nmos w=25u l=40u
+xloadf 0 VBNF 0 0 sg13_hv_nmos w=25u l=40u
 xloadp VDD VBP VDD VDD sg13_hv_pmos w=20u l=40u
 
 * M3 with its F node, M1 current from a VBP source

@@ -18,11 +18,11 @@ xcore VDD 0 INP INN XP XN FP FN FP FN GP GN OP ON MID VBNF VBP VBN2 EN ENB itade
 
 * bias lines and the G loads of the circuit
 xbias VDD 0 EN ENB VBN VBP VBN2 VBN3 VBNF itadeg_bias
-xtransfer VDD 0 GP GN OP ON VCMFB VBN VBP VBN3 ENB itadeg_transfer
+xtransfer VDD 0 GP GN OP ON VCMFB VBNF VBP VBN3 ENB itadeg_transfer
 
-* common-mode sink bias, a 10 uA diode as in the CM loop at balance
-icm VDD VCMFB 10u
-xdcm VCMFB VCMFB 0 0 sg13_hv_nmos w=3u l=1u
+* common-mode sink bias, the replica of the CM loop at balance
+xcmp VCMFB VBP VDD VDD sg13_hv_pmos w=80u l=2u ng=4
+xcmr VCMFB VCMFB 0 0 sg13_hv_nmos w=48u l=4u ng=4
 
 * O held at its common mode, so the meters read the copied current
 vop OP 0 dc 1.9

@@ -22,15 +22,13 @@ optran 1 1 1 0 0 0
 
 op
 
-* signal current at G divides between M7 and the conductance of M6, M6C and M2C
+* signal current at G divides between M7 and the conductance of the sinks M6 and M6C
 let gds6 = @n.xdut.xtransfer.xm6p.nsg13_hv_nmos[gds]
 let gds6c = @n.xdut.xtransfer.xm6cp.nsg13_hv_nmos[gds]
-let gds_g = gds6 + gds6c + @n.xdut.xcore.xm2cp.nsg13_hv_pmos[gds]
 let gm7 = @n.xdut.xtransfer.xm7p.nsg13_hv_nmos[gm]
 let gds_sink_gm7 = (gds6 + gds6c)/gm7
-let loss_pct = 100*gds_g/(gm7 + gds_g)
 let g_v = v(xdut.gp)
 let f_v = v(xdut.fp)
-print gds_sink_gm7 loss_pct g_v f_v
+print gds_sink_gm7 g_v f_v
 .endc
 .end

@@ -6,10 +6,10 @@
 xcore VDD VSS INP INN XP XN FP FN FP FN GP GN OP ON MID VBNF VBP VBN2 EN ENB itadeg_core
 
 * folded cascode into R2
-xtransfer VDD VSS GP GN OP ON VCMFB VBN VBP VBN3 ENB itadeg_transfer
+xtransfer VDD VSS GP GN OP ON VCMFB VBNF VBP VBN3 ENB itadeg_transfer
 
 * output common-mode loop
-xcmfb VDD VSS OUTP OUTN VCMFB VBP ENB itadeg_cmfb
+xcmfb VDD VSS OUTP OUTN VCMFB MID VBP ENB itadeg_cmfb
 
 * output followers
 xoutput VDD VSS OP ON OUTP OUTN VBN ENB itadeg_output

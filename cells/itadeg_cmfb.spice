@@ -1,14 +1,14 @@
 * itadeg output common-mode feedback
 
-.subckt itadeg_cmfb VDD VSS OUTP OUTN VCMFB VBP ENB
+.subckt itadeg_cmfb VDD VSS OUTP OUTN VCMFB MID VBP ENB
 
 * sense resistors, 100 kohm each, so the ADC load sees 10k || 100k per side
 xrs1 OUTP CMS VSS rppd w=1u l=387u
 xrs2 OUTN CMS VSS rppd w=1u l=387u
 
-* bypass across the sense resistors moves the sense pole out of the loop
-xcs1 OUTP CMS cap_cmim w=10u l=10u
-xcs2 OUTN CMS cap_cmim w=10u l=10u
+* bypass across the sense resistors, 0.6 pF each, four times the pair's gate load
+xcs1 OUTP CMS cap_cmim w=20u l=20u
+xcs2 OUTN CMS cap_cmim w=20u l=20u
 
 * divider switch, open when EN is low
 xmsw DTOP ENB VDD VDD sg13_hv_pmos w=10u l=0.5u
@@ -48,16 +48,31 @@ xrd29 rd28 VSS VSS rppd w=1u l=44u
 xmct TAIL VBP VDD VDD sg13_hv_pmos w=40u l=2u ng=2
 
 * sense pair, body on the tail
-* small and strongly inverted, so the loop gain-bandwidth and the drain load on VCMFB stay low
-xmc1 DUMP CMS TAIL TAIL sg13_hv_pmos w=8u l=1u ng=2
-xmc2 VCMFB VCMREF TAIL TAIL sg13_hv_pmos w=8u l=1u ng=2
+* 40 um2 each keeps the pair's offset near 1 mV
+xmc1 DM CMS TAIL TAIL sg13_hv_pmos w=20u l=2u ng=2
+xmc2 VCMFB VCMREF TAIL TAIL sg13_hv_pmos w=20u l=2u ng=2
 
-* diode loads, short so the VCMFB pole sits well above the loop crossover
-xmd1 DUMP DUMP VSS VSS sg13_hv_nmos w=3u l=1u
-xmd2 VCMFB VCMFB VSS VSS sg13_hv_nmos w=3u l=1u
+* mirror load, so the pair gives VCMFB no current at balance
+* strongly inverted, so its gm and its share of the offset are 0.6 of the pair's
+xmn1 DM DM VSS VSS sg13_hv_nmos w=4u l=4u
+xmn2 VCMFB DM VSS VSS sg13_hv_nmos w=4u l=4u
+
+* load resistor to the replica, 14 squares (3.6 kohm, near 1/gm of MR)
+* it doubles the gain of a plain mirror load and leaves the VCMFB pole near 11 MHz
+xrl VCMFB VR VSS rppd w=1u l=14u
+
+* replica of the G balance, four PMOS units into a copy of M6C
+* VCMFB rests at VR, so M6C carries M8 less M5 at every corner without help from the loop
+xmrp VR VBP VDD VDD sg13_hv_pmos w=80u l=2u ng=4
+xmr VR VR VSS VSS sg13_hv_nmos w=48u l=4u ng=4
+
+* loop compensation at the R2 midpoint, which carries the common mode only
+* 5.4 pF behind the R2 halves gives a zero near 5.5 MHz, below the 9 MHz crossover, and leaves O unloaded
+xcm MID VSS cap_cmim w=60u l=60u
 
 * estimated wire loads
 cwcms CMS VSS 20f
 cwref VCMREF VSS 20f
+cwvr VR VSS 20f
 
 .ends itadeg_cmfb

@@ -72,3 +72,10 @@ def test_noise_dynamic_range_follows_the_resistor(tmp_path):
 def test_supply_reads_the_idle_current(tmp_path):
     figures, log = run_deck("supply.sp", tmp_path, params={"sidd": "0.9m"})
     assert figures["idd_ma"] == pytest.approx(0.9, rel=0.01)
+
+
+@pytest.mark.parametrize("vdd, expected", [(3.3, 23.0), (3.0, 70.0)])
+def test_cmerr_reads_the_distance_on_both_sides(tmp_path, vdd, expected):
+    # the stand-in holds its outputs at 1 V, below 0.31 VDD at 3.3 V and above it at 3.0 V
+    figures, log = run_deck("cmerr.sp", tmp_path, params={"vdd": vdd})
+    assert figures["cm_err_mv"] == pytest.approx(expected, abs=0.01)
