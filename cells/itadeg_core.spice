@@ -3,14 +3,14 @@
 .subckt itadeg_core VDD VSS INP INN XP XN FPD FND FP FN GP GN OP ON MID VBN VBP VBN2 EN ENB
 
 * input pair, halves in own n-wells tied to X
-* 400u/1u per side: 0.15 uA/sq at 60 uA, gm/ID about 14, gm 0.85 mS
+* 400u/1u per side: 0.2 uA/sq at 80 uA, gm/ID about 13, gm 1.1 mS
 xmip1 FPD INP XP XP sg13_hv_pmos w=200u l=1u ng=20
 xmin1 FND INN XN XN sg13_hv_pmos w=200u l=1u ng=20
 xmin2 FND INN XN XN sg13_hv_pmos w=200u l=1u ng=20
 xmip2 FPD INP XP XP sg13_hv_pmos w=200u l=1u ng=20
 
-* shunt devices, 60 uA at rest, +/-25 uA of R1 current
-* l=2u keeps the copy error of M2C small, 0.5 uA/sq gives Vov near 0.15 V
+* shunt devices, 80 uA at rest, so the +/-25 uA of R1 current moves them by less than a third
+* l=2u keeps the copy error of M2C small, 0.67 uA/sq gives Vov near 0.18 V
 xm2p XP YP VDD VDD sg13_hv_pmos w=240u l=2u ng=24
 xm2n XN YN VDD VDD sg13_hv_pmos w=240u l=2u ng=24
 
@@ -18,9 +18,9 @@ xm2n XN YN VDD VDD sg13_hv_pmos w=240u l=2u ng=24
 xm2cp GP YP VDD VDD sg13_hv_pmos w=240u l=2u ng=24
 xm2cn GN YN VDD VDD sg13_hv_pmos w=240u l=2u ng=24
 
-* sinks at F, 80 uA (8 bias units at l=4u, 384 um2 against flicker noise into M1)
-xm4p FP VBN VSS VSS sg13_hv_nmos w=96u l=4u ng=4
-xm4n FN VBN VSS VSS sg13_hv_nmos w=96u l=4u ng=4
+* sinks at F, 100 uA (10 bias units at l=4u, 480 um2 against flicker noise into M1)
+xm4p FP VBN VSS VSS sg13_hv_nmos w=120u l=4u ng=4
+xm4n FN VBN VSS VSS sg13_hv_nmos w=120u l=4u ng=4
 
 * common-gate devices F to Y, 20 uA, same density as the VBN2 replica
 xm3p YP VBN2 FP VSS sg13_hv_nmos w=10u l=1u

@@ -2,10 +2,10 @@
 
 .subckt itadeg_transfer VDD VSS GP GN OP ON VCMFB VBNF VBP VBN3 ENB
 
-* fixed sinks at G, 80 uA
+* fixed sinks at G, 100 uA
 * the same device and line as the F sink M4, so M6 takes exactly what M4 gives M2C
-xm6p GP VBNG VSS VSS sg13_hv_nmos w=96u l=4u ng=4
-xm6n GN VBNG VSS VSS sg13_hv_nmos w=96u l=4u ng=4
+xm6p GP VBNG VSS VSS sg13_hv_nmos w=120u l=4u ng=4
+xm6n GN VBNG VSS VSS sg13_hv_nmos w=120u l=4u ng=4
 
 * VBNF filter, 52 kohm into the M6 gates (about 2 pF), a pole near 1.4 MHz
 * M6 shares the F sinks' line so that a mismatch between bias lines cancels at G, and the filter keeps G's coupling off that line

@@ -30,9 +30,9 @@ ENCLOSURE = {"Via1": 0.05, "Via2": 0.05, "Via3": 0.05, "Via4": 0.05, "TopVia1": 
 # row bottoms (Activ, or the rppd bodies), bottom up
 CAP_Y = 0.0
 NMOS_Y = 20.2
-RES_Y = 53.6
-INPUT_Y = 66.2
-PMOS_Y = 85.4
+RES_Y = 59.6
+INPUT_Y = 72.2
+PMOS_Y = 91.4
 
 PIECE_GAP = 1.5      # Activ to Activ between neighbouring devices
 TIE_GAP = 1.0        # device Activ to tie Activ
@@ -487,7 +487,7 @@ def resistor_array(sheet):
         outer = sign * SIDE_TAP
         inner = outer - sign * 1.0
         tap(sheet, "ptap1", "VSS", min(outer, inner), y + PAD[0], 1, HEAD_TOP[1] - PAD[0])
-        sheet.box("Metal1", outer - sign * 0.08, NMOS_Y + 25.5, inner + sign * 0.08, y + PAD[0] + 1, "VSS")
+        sheet.box("Metal1", outer - sign * 0.08, UPPER_TIE_Y, inner + sign * 0.08, y + PAD[0] + 1, "VSS")
 
 
 # NMOS row with M4 in ABBA at the centre, M3 and the switches outside
@@ -498,8 +498,8 @@ FP_TRACK = NMOS_Y + 5.0
 FN_TRACK = NMOS_Y + 7.0
 VBN2_TRACK = NMOS_Y + 12.0
 ENB_TRACK = NMOS_Y + 20.0
-SWITCH_Y = NMOS_Y + 23.0
-UPPER_TIE_Y = NMOS_Y + 25.5
+SWITCH_Y = NMOS_Y + 29.0
+UPPER_TIE_Y = NMOS_Y + 31.5
 Y_BAND = CAP_Y + 16.6                # Y tracks from the edge lanes to M3 and the capacitors
 X_BAND = RES_Y - 5.53                # X tracks from the switches to the R1 ends
 X_RISE = 2.6
@@ -522,7 +522,7 @@ def nmos_row(sheet):
     # place the M4 halves, sources down to the lower tie, one VBN bar on top
     sinks = []
     for net, x in M4_HALVES:
-        device = Mos(sheet, "nmosHV", 48, 4, 2, x, NMOS_Y)
+        device = Mos(sheet, "nmosHV", 60, 4, 2, x, NMOS_Y)
         device.strips("VSS", net)
         device.extend(device.sources(), lower_tie + 0.5, "VSS")
         sinks.append((device, net))
@@ -603,7 +603,7 @@ def nmos_row(sheet):
                 end = RES_Y + (HEAD_TOP[0] + 0.8 if sign < 0 else PAD[0] + 0.4)
                 lane(sheet, net, rise, X_BAND - WIRE / 2, end)
 
-    sheet.box("ThickGateOx", -SIDE_TAP - 0.6, NMOS_Y - 2.6, SIDE_TAP + 0.6, NMOS_Y + 27.1)
+    sheet.box("ThickGateOx", -SIDE_TAP - 0.6, NMOS_Y - 2.6, SIDE_TAP + 0.6, UPPER_TIE_Y + 1.6)
 
 
 # loop capacitors under the NMOS row, top plates on VDD
