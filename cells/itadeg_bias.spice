@@ -22,9 +22,9 @@ xmp2 VBP VBP VDD VDD sg13_hv_pmos w=20u l=2u
 * 10 uA VBP units feed the replica diodes
 xmp3 VBN2 VBP VDD VDD sg13_hv_pmos w=20u l=2u
 xmp4 VBN3 VBP VDD VDD sg13_hv_pmos w=20u l=2u
-* diodes at 2 uA/um and l=1u like M3 and M7, so F and G equal the drop on RC
+* diodes at the density and length of M3 (2 uA/um) and M7 (1 uA/um), so F and G equal the drop on RC
 xmn3 VBN2 VBN2 S2 VSS sg13_hv_nmos w=5u l=1u
-xmn4 VBN3 VBN3 S3 VSS sg13_hv_nmos w=5u l=1u
+xmn4 VBN3 VBN3 S3 VSS sg13_hv_nmos w=10u l=1u
 * 219 squares (57 kohm) put F at 0.56 V, and I*RC scales with the sink overdrive
 xrc2 S2 VSS VSS rppd w=1u l=219u
 * 239 squares (62 kohm) put G at 0.60 V

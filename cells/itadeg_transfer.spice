@@ -18,8 +18,9 @@ xm6cp GP VCMFB VSS VSS sg13_hv_nmos w=48u l=4u ng=4
 xm6cn GN VCMFB VSS VSS sg13_hv_nmos w=48u l=4u ng=4
 
 * common-gate devices G to O, 60 uA, same density as the VBN3 replica
-xm7p OP VBN3 GP VSS sg13_hv_nmos w=30u l=1u ng=3
-xm7n ON VBN3 GN VSS sg13_hv_nmos w=30u l=1u ng=3
+* 60u keeps gm7 well above the sinks' gds at the cold fast crossing, where the bias is lowest
+xm7p OP VBN3 GP VSS sg13_hv_nmos w=60u l=1u ng=6
+xm7n ON VBN3 GN VSS sg13_hv_nmos w=60u l=1u ng=6
 
 * sources into O, 60 uA (6 bias units)
 xm8p OP VBP VDD VDD sg13_hv_pmos w=120u l=2u ng=6

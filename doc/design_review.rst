@@ -102,13 +102,102 @@ rows in ``signoff/itadeg.toml``. No limit was eased.
      - Offset budget recomputed.
      - Row ``offset``, 40 fixed-seed samples at typical.
    * - 11
-     - The drawn core holds only MIP, MIN and the resistors. The shunt device M2,
-       the fold M3 to M5 and CY stay schematic in itadeg_input, so DRC, LVS and
-       extraction can all pass with no layout of the follower loops, and the
-       wiring at Y, X and F is never extracted.
+     - The drawn core held only MIP, MIN and the resistors. The shunt device M2,
+       the fold M3 to M5 and CY stayed schematic, so DRC, LVS and extraction
+       could all pass with no layout of the follower loops, and the wiring at
+       Y, X and F was never extracted.
      - medium
-     - The drawn core must also hold M2 to M5 and CY of both followers, matched
-       pairs common-centroid, with FP and FN kept as pins that are joined
-       outside, so the loop probes still work. The core is not drawn yet.
-     - The core layout and its extracted rows, listed in ``signoff/pending``
-       until drawn.
+     - itadeg_core holds both follower loops and M2C (per side the input
+       halves, M2, M2C, M3, M4, M5, CY and the power-down switches) with R1
+       and the R2 array. FPD/FP and FND/FN are separate core pins joined at
+       the top level, where the loops bench breaks them.
+     - ``signoff/itadeg_core.toml`` (DRC, LVS, extraction, row ``core_gm``);
+       every bench of ``signoff/itadeg.toml`` on the extracted core.
+   * - 12
+     - With 2 pF from each output to VSS the output CM loop kept 43 to 46
+       degrees at every corner (31.5 degrees with 4 pF at typical).
+     - high
+     - 5.4 pF MIM from the R2 midpoint MID to VSS, which carries the common
+       mode only. The crossover moved from 23 to 28 MHz down to about 9 MHz.
+       O carries no added load.
+     - Own row ``cm_loop_grounded`` (1 pF and 4 pF from each output) and
+       ``stability_cm`` at every corner.
+   * - 13
+     - At rest the output CM sat +22 mV from 0.31 VDD at slow and -20 mV at
+       fast, 12 mV sigma over 40 samples, one sample beyond 50 mV.
+     - medium
+     - M6 is the same device on the same line as M4, and M6C carries M8 less
+       M5 (four PMOS units), set by a replica in itadeg_cmfb that VCMFB rests
+       on. The sense pair has a mirror load with a 3.6 kohm resistor to the
+       replica, about 136 uS per side against 50 uS before.
+     - ``cmerr`` bench, own row ``cm_accuracy`` (every one of 40 samples within
+       30 mV at typical, slow and fast).
+   * - 14
+     - A high-gain load on the sense pair makes VCMFB a second slow pole below
+       the crossover, and loading O to cover it would pull the differential
+       pole under 2 MHz.
+     - high
+     - Moderate gain only (the resistor load doubles a plain mirror), with the
+       VCMFB pole near 11 MHz. A 42-square load was tried and dropped the
+       margin to 41 degrees.
+     - Rows of 12 and 13, ``stability_cm``, ``bandwidth``.
+   * - 15
+     - With EN low the outputs floated from 1 V to 3.5 V and most nodes had
+       no DC path.
+     - high
+     - OUT, O and G are clamped to VSS, X and F held low and Y high. Both ends
+       of the input PMOS go to VSS together, so no switch pair holds a device
+       whose gate sits on the live bridge across a voltage.
+     - ``powerdown`` bench, own rows ``powerdown_output``,
+       ``powerdown_supply`` (at input CM 1.0 and 1.6 V),
+       ``powerdown_wake_bias`` and ``powerdown_wake_cm``.
+   * - 16
+     - The followers share R1, which carries nothing in their common mode, so
+       that mode has about 4 dB more loop gain than one follower alone. Both
+       loops broken at once showed a phase that rose from DC (two open-loop
+       poles in the right half plane): M6 and the output sinks coupled G and
+       OUT into VBN, which also biased the F sinks M4.
+     - medium
+     - M4 has a bias line of its own (VBNF), and M6 shares it behind a 52 kohm
+       filter so that a mismatch between bias lines still cancels at G. The
+       loops bench reads a margin past +180 degrees correctly
+       (``tests/test_loops.py``).
+     - Own rows ``stability_fvf_pair_cm`` and ``stability_fvf_pair_dm``.
+   * - 17
+     - A resistance in series with R1 outside the follower loops moves the gain
+       by 0.0043 dB per ohm, and C-only extraction does not show it.
+     - medium
+     - Each R1 terminal is a star point: the M2 drain and the input half
+       sources land on it on separate wires, so only the via stack under the
+       star carries the signal current.
+     - Hand calculation in the design notes; one RC extraction of the
+       ac bench at typical outside CI.
+   * - 18
+     - The startup failure at ff, -40 C, wcs listed before did not reproduce
+       on the current circuit.
+     - low
+     - The crossing runs were made and the note corrected.
+     - Crossing table in the design notes (``make crossings``).
+   * - 19
+     - ``transfer_gds`` left out M6C, whose gds was more than half of M6's.
+     - low
+     - The row holds gds6 + gds6c against gm7, and M6C is drawn at l=4u.
+     - Own row ``transfer_gds`` at every corner.
+   * - 20
+     - Input noise is near 100 nV/rtHz at 1 kHz, a 1/f corner near 30 kHz,
+       while the bridge signal sits near DC; the specification holds only
+       100 kHz.
+     - note
+     - To be stated in the datasheet with its noise plot. The chopped mode is
+       the remedy.
+     - The datasheet, which is not built yet (``signoff/pending``).
+   * - 21
+     - Over 10 mismatch samples at slow, CM 1.0 V, the worst THD was -68.4 dBc
+       against -72.9 dBc nominal, from an HD2 that the symmetric circuit
+       cancels.
+     - low
+     - M4 and M6 at ten units, so M2 runs at 80 uA and the R1 current moves it
+       by less, and M7 at twice the width (60u), so G follows the signal
+       current less.
+     - Own rows ``thd_mismatch`` (-60 dBc) and ``thd_mismatch_stretch``
+       (-70 dBc) over 10 samples at slow, CM 1.0 V.

@@ -40,6 +40,7 @@ WELL_MARGIN = 1.0    # NWell beyond Activ
 WIRE = 0.8           # lanes (Metal3, vertical) and tracks (Metal2 or Metal4, horizontal)
 STRIP = 0.26         # widened source and drain strips, wide enough for Via1
 RES_PITCH = 2.6
+LINK = 1.6            # width of the R2 link risers and vias
 RES_UNITS = 37
 
 # tracks under the PMOS block and edge lanes
@@ -439,11 +440,12 @@ def resistor_array(sheet):
             y_track = y + (TOP_TRACKS if where == "top" else BOTTOM_TRACKS)[kind]
             far = y_track + (WIRE / 2 if where == "top" else -WIRE / 2)
             near = y + (HEAD_TOP[0] if where == "top" else HEAD_BOTTOM[1])
+            # full-width risers and eight-cut vias keep each link near 6 ohm
             for position in chain[i:i + 2]:
                 c = unit_x(position) + 1
                 head(position, where, net)
-                sheet.box("Metal1", c - WIRE / 2, near, c + WIRE / 2, far, net)
-                via_at(sheet, net, c, y_track, "Metal1", "Metal2")
+                sheet.box("Metal1", c - LINK / 2, near, c + LINK / 2, far, net)
+                via_at(sheet, net, c, y_track, "Metal1", "Metal2", LINK, WIRE)
             a, b = sorted((unit_x(chain[i]) + 1, unit_x(chain[i + 1]) + 1))
             track(sheet, net, y_track, a - WIRE / 2, b + WIRE / 2, "Metal2")
 
