@@ -29,7 +29,7 @@ xm1 F VBP VDDL VDDL sg13_hv_pmos w=120u l=2u ng=6
 
 * M7 with its G node, M2C current from a VBP source
 vo O 0 1.9
-xm7 O VBN3 G 0 sg13_hv_nmos w=30u l=1u ng=3
+xm7 O VBN3 G 0 sg13_hv_nmos w=60u l=1u ng=6
 xm6 G VBN 0 0 sg13_hv_nmos w=72u l=2u ng=12
 xm2c G VBP VDDL VDDL sg13_hv_pmos w=120u l=2u ng=6
 

@@ -23,9 +23,13 @@ gives 0.53% to 0.70% over the four corners.
 The first `noise` run gave 21.3 nV/rtHz at typical. The per-device summary of
 `.noise` showed the sink M4 on top, with 10.4 nV/rtHz input-referred per side
 (flicker 8.5, thermal 5.3), because its current noise enters M1 directly. M4
-is now 96u/4u (384 um2, same W/L), and the figure fell to 17.5 nV/rtHz at
-typical and 19.5 at slow_hot. The same summary shows the three rppd units of R1
-contributing their thermal noise (3.3e-8 V/rtHz at the output each at typical).
+was then drawn at 96u/4u (384 um2, same W/L), which gave 18.2 nV/rtHz at typical
+and 20.2 at slow_hot on the first circuit. M4 is now 120u/4u (480 um2, ten
+units), and the figure is 17.5 nV/rtHz at typical and 19.4 at slow_hot
+(`signoff sim signoff/itadeg.toml noise --corner typical`, and `--corner
+slow_hot`, extracted core). The same summary shows the three rppd units of R1
+contributing their thermal noise (3.3e-8 V/rtHz at the output each at typical,
+first circuit).
 
 ## Common-mode loop phase margin
 
@@ -36,7 +40,9 @@ VCMFB, where a 6u/2u diode was loaded by a wide sense pair (40u) and two
 gain-bandwidth, and the diode and M6C are 3u/1u and 6u/1u (same 1:2 ratio),
 which moves the VCMFB pole up. With the sense and divider resistors in rppd
 the margin is now 65.2 to 68.6 degrees over the four corners, with the follower
-loops at 68.4 to 69.2 degrees (`make check`, schematic).
+loops at 68.4 to 69.2 degrees (`make check`, schematic, first circuit). The
+loop was rebuilt later, as the entries below on the grounded load and the
+common-mode accuracy describe.
 
 ## Bench measurements that read wrong
 
@@ -59,15 +65,16 @@ loops at 68.4 to 69.2 degrees (`make check`, schematic).
   included file, so the loops control code stays in the deck, and its test
   copies that block out of it.
 
-## Open: isolbox at zero bias in the cold fast crossing
+## Isolbox at zero bias in the cold fast crossing
 
-At the crossing ff, -40 C, wcs (3.6 V), which is not one of the four sign-off
-corners, the startup transient fails at t = 0 with VDD at 0 V: the operating
-point lands on a false solution with OUTP near -1.4 V and "Timestep too small"
-follows. Without the isolbox instances of itadeg_output the run starts. The
-kit's isolbox model, left floating at zero bias behind 1 Mohm, settles near
--9.3 V at every corner tried. The four sign-off corners start normally. This is
-listed in `signoff/pending` and is to be mended before the corners close.
+An earlier note recorded a startup transient that failed at t = 0 at the
+crossing ff, -40 C, wcs, 3.6 V, on a false operating point of the kit's isolbox
+model. The run does not reproduce. `signoff sim benches/crossings.toml startup
+--corner ff_cold_high --at tramp=1u,100u,1m` starts at every ramp, on the
+current circuit and on the first circuit (its commit checked out in a separate
+work tree), with and without `rshunt=1e12` in the options. The reference reads
+7.64 uA and the output CM 17 mV from 0.31 VDD on the first circuit. No cause
+was found for the earlier record, so it is withdrawn rather than explained.
 
 ## Operating point of the cmrange bench at slow
 
@@ -80,3 +87,180 @@ ground, with which the operating point converges by gmin stepping at every CM
 level and corner. The AC, noise, DC and THD benches also set
 `optran 1 1 1 0 0 0`, so a failed operating point now voids the run instead of
 falling back.
+
+## Follower pair common mode through a shared bias line
+
+With both follower loops broken at once in phase (`loops`, pm_pcm_deg), the
+return ratio's phase rose from DC instead of falling, reached +235 degrees at
+the 24 MHz crossover and read as a margin of 415 degrees. A transient kick of
+2 uA into both F nodes settled within 1.5 us, so the closed loop was stable,
+but only by encircling -1 twice: the open loop had two poles in the right half
+plane. Making each bias line ideal in turn showed VBN as the path. The G sinks
+M6 and the output sinks MF3 and MF4 coupled G and OUT into VBN, which also
+biased the F sinks M4, so the pair's common mode closed a positive loop through
+the output CM loop. M4 now has a line of its own, VBNF (a two-unit diode), and
+M6 shares it behind a 52 kohm rppd filter so that a mismatch between the
+lines still cancels at G. The phase now falls from DC, and the pair's common
+mode reads 62.7 degrees at typical (`signoff sim signoff/itadeg.toml loops
+--corner typical`, extracted core).
+
+## Loop margin read past +180 degrees
+
+The loops deck took the margin as 180 degrees plus the phase at crossover,
+which gives 415 degrees for a phase that has risen past +180 and would pass
+any minimum. A phase that rises from DC now has its margin taken as its
+distance past +180 degrees. `tests/test_loops.py` checks both cases on a loop
+with two right-half-plane poles, one that crosses over past +180 (51.7
+degrees) and one that falls short (-5.8 degrees).
+
+## Output CM loop with grounded load
+
+With 1 pF and 4 pF from each output to VSS, pm_cm_deg read 54.1 and 31.5
+degrees at typical, against 66.4 with the load across the pair only
+(`signoff sim signoff/itadeg.toml loops --corner typical --at cgnd=1p,4p`,
+schematic). The crossover sat at 23 to 28 MHz, set by the sense gm over the
+capacitance at O, and the followers loaded with 4 pF added about 35 degrees of
+lag there. A 5.4 pF MIM from MID, the R2 midpoint, to VSS now gives a zero near
+5.5 MHz behind the R2 halves and brings the crossover to about 9 MHz. MID
+carries no differential signal, so O is not loaded. The single MIM is close to
+the largest the kit allows (rule MIM.g, 5625 um2).
+
+Two other steps were tried. A 42-square load resistor at VCMFB with 1.35 pF
+there and a second 5.4 pF at MID doubled the loop gain, but the VCMFB pole fell
+below the crossover and the margin fell to 58.7 degrees at fast with 4 pF (40.7
+degrees without the VCMFB capacitor), so it was dropped. A 6u/8u mirror load on
+the sense pair cost about 7 degrees (70.4 at fast with 4 pF); 4u/4u gave 77.3
+with the same mismatch.
+
+## Output CM accuracy
+
+The first cmerr runs gave a worst sample of 51.8 mV at slow, sigma 13 mV, with
+17 of 40 samples beyond 30 mV (`signoff sim signoff/itadeg.toml cmerr --corner
+slow --samples 40`, schematic). M6C's 20 uA came from the CMFB tail through a
+2:1 mirror, while G needs M8 less M5 plus M4 less M6, and the diode load gave
+the loop about 50 uS per side. M6 is now the same device as M4 on the same
+line, M6C carries four PMOS units set by a replica (xmr, xmrp) that VCMFB rests
+on, and the sense pair has a mirror load with a 3.6 kohm resistor to the
+replica (about 136 uS per side).
+
+Giving M4 its own line (the follower pair entry above) first brought the worst
+sample back to 34.1 mV at fast, sigma 7.8 mV, because the two bias diodes and
+their PMOS feeds no longer matched across G: eight units per side moved
+together. With M6 on VBNF behind the filter, sigma fell to 2.3 to 2.7 mV. About
+1.0 mV of every nominal figure is the divider ratio 9/29 (0.3103).
+
+## Output conductance at G with M6C
+
+Holding gds6 + gds6c against gm7, as the review asked, read 0.0099 at typical
+and 0.0112 at slow with M6C at 6u/1u (`signoff sim signoff/itadeg.toml transfer
+--corner slow`, schematic). M6C is now 48u/4u at the density of M6. At the
+crossing ff, 3.0 V, -40 C, wcs the figure still read 0.0099, so M7 is now 60u/1u
+with its replica diode in the bias block at 10u/1u, which keeps G where it was.
+That gives 0.0075 at the same crossing and 0.0073 at slow.
+
+## THD over mismatch at slow
+
+Over 10 fixed-seed samples at slow, CM 1.0 V, the worst THD was -69.2 dBc
+(`signoff sim signoff/itadeg.toml thd --corner slow --at vcm=1.0 --samples
+10`, extracted core) against the stretch target of -70 dBc. Runs with the
+kit's mismatch switched off (`mm_ok=0`) one group at a time, in a copy of the
+cells, showed the input pair and M2 with M2C as the two sources, each worth
+about 2 dB at the worst sample. At the slow corner M2 carried 34 uA against the
++/-25 uA of R1 current, so its square law left an HD2 that only the symmetric
+circuit cancelled.
+
+- Attempt 1: M4 and M6 at ten units (M2 and M2C at 80 uA, supply +80 uA). The
+  worst sample read -70.5 dBc on the schematic.
+- Attempt 2: as 1, with output followers of twice the width (300u). The worst
+  sample read -71.9 dBc on the extracted core, but A_OUT rose and the typical
+  gain read 20.09 dB (C-only) and 20.11 dB (RC extraction), past the own row
+  of 19.9 to 20.1 dB, so it was not kept.
+- Attempt 3: as 1, with M7 at 60u for the crossing above and the followers
+  back at 150u. The worst sample reads -71.6 dBc on the extracted core and the
+  typical gain 19.985 dB.
+
+Attempt 3 is the design. The supply current at typical is now 1.02 mA
+(`signoff sim signoff/itadeg.toml supply --corner typical`, extracted core).
+
+## Circuit fault hidden by the extracted core
+
+The planted fault that drew one M2C at half width patched the core's schematic.
+Once the core was simulated from its layout, the patch no longer reached the
+netlist, and `signoff run signoff/itadeg.toml --only faults` reported that no
+item of spec:function_typical went from pass to fail. The circuit fault now
+sits in itadeg_transfer, which stays schematic (M7 of one side with its gate on
+VBNG), and the layout has a fault of its own (the input wells reached from the
+drain strips), which the lvs check of `signoff/itadeg_core.toml` catches.
+
+## Wiring resistance of R1 and R2
+
+The extraction in CI is capacitance only, so the wiring resistance at the ends
+of R1 and R2 is worked out here from the kit's technology LEF (Metal1 0.135
+ohm/sq, Metal2 to Metal5 0.103 ohm/sq, 22 ohm for each contact and 20 ohm for
+each Via1 to Via4 cut). Only the part that carries the signal current of R1
+outside the follower loops moves the gain, by 0.0043 dB per ohm.
+
+| end | path from the star or pin to the rppd head | ohm |
+|---|---|---|
+| R1 at XP | 32 Via1 and 32 Via2 cuts under the star plate, Metal1 head | 1.3 |
+| R1 at XN | 10 Via1 and 10 Via2 cuts, 1.7 squares of Metal1 to the head | 4.2 |
+| R2 link, each of 15 per half | two sites of 8 Via1 cuts, about 8 squares of Metal2, Metal1 risers | 6.3 |
+| R2 at OP, ON and MID | 1.7 squares of Metal1 from the pin to the head | 0.2 |
+
+R1 then carries 5.5 ohm of wiring in series (2.0 kohm of rppd, -0.024 dB) and
+each R2 half about 95 ohm (10.7 kohm, +0.077 dB), so the wiring adds about
++0.05 dB to the gain. Magic's RC extraction (`signoff sim` of a copy of the
+configuration with `parasitics = "rc"` on the core, outside CI) gives 20.003 dB
+at typical against 19.985 dB with capacitance only, +0.018 dB. Its via
+resistance is lower than the LEF's 20 ohm a cut. The first layout had four-cut
+vias on the R2 links (11 ohm a link by the same count) and read +0.049 dB.
+
+## Extracted loads against the schematic estimates
+
+The core's schematic carried estimated wire loads of 20 to 60 fF. The
+extraction of the drawn core gives 120 fF at X, 215 to 222 fF at Y, 36 to 40 fF
+at FPD and FND, 30 fF at G and 11 to 12 fF at F. About 85 fF of each Y figure
+and 35 fF between INP and X is not wiring: the kit's Magic rules charge
+poly-over-NWell capacitance under every gate channel, which the device models
+already hold, so the extracted netlist counts it twice. The follower loops
+read 72.7 degrees at typical on the extracted core against 71.5 on the
+schematic (the added capacitance at Y lowers the crossover), and the pair's
+common mode 62.7 against 61.2 (`signoff sim
+signoff/itadeg.toml loops --corner typical`, with and without `--schematic`).
+
+## Figures below the unit check
+
+`signoff sim` reported the power-down supply current (0.7 nA at typical) and the
+output CM error after wake-up (below 1.6 mV at fast) as "not measured", because
+a figure far below its limit looked like one printed without its unit prefix.
+The powerdown, startup and cmerr benches list such figures under `as_printed`.
+
+## Crossings
+
+Before the corners were closed, the shortest bench of each block was run at the
+crossings of the specification's ranges that the four sign-off corners leave
+out, with the core extracted (`make crossings`, which runs `signoff sim
+benches/crossings.toml BENCH --corner NAME` for each). Passives run against the
+transistors: high-resistance passives with fast devices, low-resistance ones
+with slow devices.
+
+| figure (bench) | ff, 3.6 V, -40 C, wcs | ff, 3.0 V, -40 C, wcs | ff, 3.0 V, 105 C, bcs | ss, 3.6 V, -40 C, bcs |
+|---|---|---|---|---|
+| reference current, uA (bias) | 7.64 | 7.39 | 13.65 | 10.68 |
+| F and G, V (transfer) | 0.46, 0.50 | 0.44, 0.48 | 0.69, 0.75 | 0.53, 0.58 |
+| sinks' gds against gm7 (transfer) | 0.0073 | 0.0075 | 0.0057 | 0.0067 |
+| follower margin, deg (loops) | 71.7 | 72.0 | 73.0 | 71.4 |
+| pair common and differential mode, deg (loops) | 62.4, 74.0 | 62.5, 74.3 | 62.8, 74.7 | 62.0, 73.3 |
+| output CM loop margin, deg (loops) | 88.6 | 89.2 | 86.3 | 85.5 |
+| output CM against 0.31 VDD, mV (cmerr) | 2.5 | 2.6 | 0.5 | 1.6 |
+| transient gain, dB (function) | 19.97 | 19.96 | 20.00 | 20.03 |
+| reference after every ramp, uA (startup) | 7.64 | 7.39 | 13.65 | 10.68 |
+| injector VGS, V (startup) | 0.022 | 0.015 | 0.008 | 0.016 |
+| supply with EN low, uA (powerdown) | 0.0035 | 0.0022 | 0.014 | 0.0023 |
+| THD at CM 1.0 V, dBc (thd) | -74.6 | -73.3 | -78.8 | -78.8 |
+
+Every block works at every crossing and each figure holds its row's limit. The
+first run of this table read 0.0099 for the sinks' gds against gm7 at ff,
+3.0 V, -40 C, which led to the wider M7 in the entry on the output conductance
+at G. The startup failure at ff, -40 C, wcs that an earlier note described does
+not occur (the entry on the isolbox above).
