@@ -31,8 +31,8 @@ xrc2 S2 VSS VSS rppd w=1u l=219u
 xrc3 S3 VSS VSS rppd w=1u l=239u
 
 * fold sink line
-* M4 has a diode of its own, because coupling from G and OUT into a shared VBN closed a
-* positive loop around the follower pair's common mode (two right-half-plane poles)
+* M4, and M6 behind its filter, take a diode of their own, because G and OUT coupled into a
+* shared VBN and closed a positive loop around the follower pair's common mode
 xmp5 VBNF VBP VDD VDD sg13_hv_pmos w=40u l=2u ng=2
 * two units at 20 uA halve the line impedance against the M4 gates
 xmn5 VBNF VBNF VSS VSS sg13_hv_nmos w=12u l=2u ng=2
