@@ -191,6 +191,10 @@ item of spec:function_typical went from pass to fail. The circuit fault now
 sits in itadeg_transfer, which stays schematic (M7 of one side with its gate on
 VBNG), and the layout has a fault of its own (the input wells reached from the
 drain strips), which the lvs check of `signoff/itadeg_core.toml` catches.
+A fault patch holds the lines around its change, so it has to be made again
+whenever those lines change: the first CI run after M7 was widened stopped with
+the transfer patch rejected (`patch exited with 1`), and the patch was remade
+from the current cell.
 
 ## Wiring resistance of R1 and R2
 
