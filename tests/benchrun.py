@@ -16,15 +16,12 @@ def ngspice():
     return path
 
 
-CELLS = r"(?m)^\.include itadeg_cells\.inc\s*$"
-
-
-def run_deck(deck, folder, circuit="standin_amp.spice", params=None, replace=(), cells=CELLS, includes=1):
+def run_deck(deck, folder, circuit="standin_amp.spice", params=None, replace=()):
     """Copy the bench deck with the stand-in in place of the cells, run it, return (figures, log)."""
     text = (ROOT / "benches" / deck).read_text()
-    text, count = re.subn(cells, "", text)
-    assert count == includes, f"{deck} includes its cells {count} times, expected {includes}"
-    text = text.replace("\n.control", f"\n.include {CASES / circuit}\n.control", 1)
+    swap = f".include {CASES / circuit}"
+    text, count = re.subn(r"(?m)^\.include itadeg_cells\.inc\s*$", swap, text)
+    assert count == 1, f"{deck} does not include itadeg_cells.inc exactly once"
     for old, new in replace:
         assert old in text, f"{deck} has no line {old!r}"
         text = text.replace(old, new)

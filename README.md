@@ -148,7 +148,7 @@ Every deck in `benches/` feeds INP and INN from VCM ± vd/2 through 1 kohm per l
 | cmerr | operating point | cm_err_mv, the output CM's distance from 0.31 VDD |
 | transfer | operating point | gds_sink_gm7, (gds6 + gds6c)/gm7 |
 | bias | the bias block alone with its loads | ibias_ua, f_v, g_v, idd_ua |
-| core | AC on the core alone (`signoff/itadeg_core.toml`), loops closed, fed by the bias and transfer blocks, O held | gm_ms, the differential current into O over the input difference |
+| core | AC on the whole circuit for the core's own configuration (`signoff/itadeg_core.toml`), so the core's loops close and G, O and MID see the blocks they drive | gain_o_db, from the input difference to the R2 ends |
 
 The THD method takes reltol 1e-5, a maximum step of T/2000, two settled periods and an FFT over exactly eight periods with a rectangular window. Its floor reads near -205 dBc on the linear resistor case in `tests/cases/thd_linear.sp`. Where the loop phase rises from DC, the loops bench takes the margin as the phase's distance past +180 degrees.
 
