@@ -7,7 +7,7 @@ CROSSINGS := ff_cold_high ff_cold_low ff_hot_low ss_cold_high
 PYTHON  ?= python3
 GDS     := build/layout/itadeg_core.gds
 
-.PHONY: sim mc layout gds crossings check test signoff
+.PHONY: sim mc layout gds crossings model datasheet check test signoff
 
 # every bench at one corner
 sim:
@@ -34,6 +34,13 @@ layout: $(GDS)
 	signoff run signoff/itadeg_core.toml
 	$(PYTHON) layout/check_rules.py $(GDS)
 	signoff sim $(CONFIG) ac --corner $(CORNER)
+
+# fit the SystemVerilog model at one corner, hold its THD against the transistors, sweep its THD
+model:
+	signoff sim $(CONFIG) model --corner $(CORNER)
+	mkdir -p build/model
+	$(PYTHON) model/thd_sweep.py build/signoff/itadeg.sim.model/spec/model/$(CORNER)/model_fit.txt \
+	  --corner $(CORNER) --csv build/model/thd_amplitude_$(CORNER).csv
 
 # the shortest bench of each block at the crossings of the operating ranges
 crossings:

@@ -21,9 +21,15 @@ xdut VDD 0 INP INN OUTP OUTN EN itadeg
 * stop on a failed operating point rather than fall back to a transient one
 optran 1 1 1 0 0 0
 
+shell rm -f ac_out.txt
 ac dec 50 100 1g
 let gain = db(v(outp) - v(outn))
 meas ac gain_db find gain at=1k
 meas ac bw_hz when gain=gain_db-3 fall=1
+
+* write the gain record for the datasheet
+set wr_singlescale
+set wr_vecnames
+wrdata ac_out.txt gain
 .endc
 .end

@@ -33,5 +33,14 @@ print vn_nv
 noise v(outp,outn) vd dec 20 1k 1meg
 let dr_db = 20*log10(0.5/sqrt(2)/onoise_total)
 print onoise_total dr_db
+
+* input-referred density from 100 Hz to 10 MHz for the datasheet
+shell rm -f noise_out.txt
+noise v(outp,outn) vd dec 20 100 10meg
+* go back from the integrated plot to the spectrum, because the plot numbers depend on the runs above
+setplot previous
+set wr_singlescale
+set wr_vecnames
+wrdata noise_out.txt inoise_spectrum
 .endc
 .end
