@@ -3,7 +3,7 @@
 CONFIG  := signoff/itadeg.toml
 CORNER  ?= typical
 BENCHES := function ac cmrange thd noise offset supply startup powerdown loops transfer cmerr bias
-CROSSINGS := ff_cold_high ff_cold_low ff_hot_low ss_cold_high
+CROSSING_LIST := ff_cold_high,ff_cold_low,ff_hot_low,ss_cold_high
 PYTHON  ?= python3
 GDS     := build/layout/itadeg_core.gds
 
@@ -42,15 +42,41 @@ model:
 	$(PYTHON) model/thd_sweep.py build/signoff/itadeg.sim.model/spec/model/$(CORNER)/model_fit.txt \
 	  --corner $(CORNER) --csv build/model/thd_amplitude_$(CORNER).csv
 
-# the shortest bench of each block at the crossings of the operating ranges
+# the shortest bench of each block at the crossings of the operating ranges, ten mismatch samples
+# where a row has samples
 crossings:
-	@for corner in $(CROSSINGS); do \
-	  for bench in bias transfer loops cmerr function startup powerdown; do \
-	    echo "== $$bench at $$corner"; \
-	    signoff sim benches/crossings.toml $$bench --corner $$corner || exit 1; \
-	  done; \
-	  signoff sim benches/crossings.toml thd --corner $$corner --at vcm=1.0 || exit 1; \
-	done
+	signoff sim benches/crossings.toml bias transfer loops cmerr function startup powerdown \
+	  --corner $(CROSSING_LIST) --samples 10 --out build/signoff/crossings
+	signoff sim benches/crossings.toml thd --corner $(CROSSING_LIST) --at vcm=1.0 --samples 0 \
+	  --out build/signoff/crossings_thd
+
+# the datasheet from the last sign-off runs, each made first where it is missing
+RUNS := build/signoff
+KLAYOUT_ENV := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+
+$(RUNS)/itadeg/spec/values.csv: $(GDS)
+	signoff run $(CONFIG) || echo "signoff run ended without a pass, the datasheet marks the rows"
+
+$(RUNS)/itadeg_core/spec/values.csv: $(GDS)
+	signoff run signoff/itadeg_core.toml || echo "signoff run ended without a pass, the datasheet marks the rows"
+
+$(RUNS)/crossings/spec/values.csv:
+	$(MAKE) crossings
+
+$(RUNS)/itadeg.sim.blocks/spec/blocks/typical/run.log:
+	signoff sim $(CONFIG) blocks --corner typical --schematic
+
+$(RUNS)/itadeg.sim.body/spec/body/typical/run.log:
+	signoff sim $(CONFIG) body --corner typical
+
+datasheet: $(RUNS)/itadeg/spec/values.csv $(RUNS)/itadeg_core/spec/values.csv $(RUNS)/crossings/spec/values.csv \
+           $(RUNS)/itadeg.sim.blocks/spec/blocks/typical/run.log $(RUNS)/itadeg.sim.body/spec/body/typical/run.log
+	mkdir -p build/datasheet
+	$(PYTHON) model/thd_sweep.py $(RUNS)/itadeg/spec/model/typical/model_fit.txt --corner typical \
+	  --csv build/datasheet/model_thd_amplitude.csv --png doc/model_thd_amplitude.png
+	$(PYTHON) doc/plots.py --runs $(RUNS)/itadeg/spec --corner typical --netlist extracted
+	$(KLAYOUT_ENV) klayout -zz -r layout/plot_core.py
+	$(PYTHON) doc/datasheet.py
 
 # the test command: own tests, then sign-off on every configuration
 check: test signoff

@@ -1,0 +1,409 @@
+"""itadeg datasheet generator"""
+
+import csv
+import glob
+import json
+import math
+import os
+import re
+import sys
+import tomllib
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+sys.path.insert(0, os.path.join(ROOT, "doc"))
+
+import model  # noqa: E402
+
+RUNS = os.path.join(ROOT, "build", "signoff")
+CONFIG = "signoff/itadeg.toml"
+CORE_CONFIG = "signoff/itadeg_core.toml"
+CROSSING_CONFIG = "benches/crossings.toml"
+TEMPLATE = os.path.join(ROOT, "doc", "datasheet.in.md")
+OUTPUT = os.path.join(ROOT, "doc", "datasheet.md")
+SWEEP = os.path.join(ROOT, "build", "datasheet", "model_thd_amplitude.csv")
+BLOCKS_LOG = os.path.join(RUNS, "itadeg.sim.blocks", "spec", "blocks", "typical", "run.log")
+BLOCKS_COMMAND = "signoff sim signoff/itadeg.toml blocks --corner typical --schematic"
+BODY_LOG = os.path.join(RUNS, "itadeg.sim.body", "spec", "body", "typical", "run.log")
+BODY_FIGURES = ["vsg_tied_v", "vsg_well_cm_low_v", "vsg_well_cm_high_v", "vsg_tied_cm_low_v",
+                "vsg_tied_cm_high_v", "vgs_iso_v", "vgs_sub_v", "gmb_gm_sub"]
+VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
+EXTRACTED_MARK = "itadeg_core, extracted by Magic"
+
+
+class DatasheetError(RuntimeError):
+    pass
+
+
+# configurations
+
+def load_config(path):
+    full = os.path.join(ROOT, path)
+    if not os.path.isfile(full):
+        raise DatasheetError(f"{path}: no such configuration")
+    with open(full, "rb") as handle:
+        config = tomllib.load(handle)
+    merged = {"corner": [], "spec": [], "bench": []}
+    if "include" in config:
+        merged = load_config(config["include"])
+    for key in merged:
+        merged[key] = merged[key] + config.get(key, [])
+    return merged
+
+
+# records
+
+def read_values(path):
+    if not os.path.isfile(path):
+        raise DatasheetError(f"{os.path.relpath(path, ROOT)}: no such file, run the sign-off first")
+    rows = []
+    with open(path, newline="") as handle:
+        reader = csv.reader(handle)
+        header = next(reader, None)
+        if header != VALUES_HEADER:
+            raise DatasheetError(f"{path}: header {header} is not {VALUES_HEADER}")
+        for number, fields in enumerate(reader, 2):
+            if len(fields) != len(VALUES_HEADER):
+                raise DatasheetError(f"{path}:{number}: expected {len(VALUES_HEADER)} fields")
+            try:
+                value = float(fields[2])
+            except ValueError:
+                raise DatasheetError(f"{path}:{number}: not a number: {fields[2]!r}")
+            if not math.isfinite(value):
+                raise DatasheetError(f"{path}:{number}: value is not finite")
+            rows.append({"row": fields[0], "where": fields[1], "value": value, "unit": fields[3]})
+    return rows
+
+
+def read_figures(path, names):
+    """Figures printed as 'name = number' in a run log."""
+    if not os.path.isfile(path):
+        raise DatasheetError(f"{os.path.relpath(path, ROOT)}: no such file")
+    found = {}
+    with open(path) as handle:
+        for line in handle:
+            match = re.match(r"^([a-z_0-9]+) = (\S+)\s*$", line)
+            if match and match.group(1) in names:
+                try:
+                    found[match.group(1)] = float(match.group(2))
+                except ValueError:
+                    raise DatasheetError(f"{path}: {match.group(1)} is not a number: {match.group(2)!r}")
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise DatasheetError(f"{path}: missing {', '.join(missing)}")
+    return found
+
+
+# judging a row
+
+def margin(value, low, high):
+    distances = []
+    if low is not None:
+        distances.append(value - low)
+    if high is not None:
+        distances.append(high - value)
+    return min(distances)
+
+
+def worst(entries, low, high):
+    """The entry nearest to or farthest past a limit."""
+    if not entries:
+        raise DatasheetError("no values to judge")
+    if low is None and high is None:
+        raise DatasheetError("a row needs a limit")
+    return min(entries, key=lambda entry: margin(entry["value"], low, high))
+
+
+def summarise(row, values, corners):
+    entries = [entry for entry in values if entry["row"] == row["name"]]
+    if not entries:
+        raise DatasheetError(f"row {row['name']} has no value in the sign-off run")
+    low, high = row.get("min"), row.get("max")
+
+    # every corner the row names must be present
+    wanted = row.get("corners", corners)
+    seen = {entry["where"].split()[0] for entry in entries}
+    absent = [corner for corner in wanted if corner not in seen]
+    if absent:
+        raise DatasheetError(f"row {row['name']} has no value at {', '.join(absent)}")
+
+    found = worst(entries, low, high)
+    met = all(margin(entry["value"], low, high) >= 0 for entry in entries)
+    return {"entry": found, "met": met, "count": len(entries)}
+
+
+def limit_text(row):
+    unit = f" {row['unit']}" if row.get("unit") else ""
+    if "min" in row and "max" in row:
+        return f"{number(row['min'])} to {number(row['max'])}{unit}"
+    if "min" in row:
+        return f"≥ {number(row['min'])}{unit}"
+    return f"≤ {number(row['max'])}{unit}"
+
+
+def number(value):
+    if value == 0:
+        return "0"
+    if abs(value) >= 1e5 or abs(value) < 1e-3:
+        mantissa, exponent = f"{value:.3e}".split("e")
+        return f"{float(mantissa):g}e{int(exponent)}"
+    return f"{value:.4g}"
+
+
+def command_for(config, bench, where):
+    words = where.split()
+    command = f"signoff sim {config} {bench} --corner {words[0]}"
+    samples = None
+    index = 1
+    while index < len(words):
+        if words[index] == "sample" and index + 1 < len(words):
+            samples = words[index + 1]
+            index += 2
+            continue
+        if "=" in words[index]:
+            command += f" --at {words[index]}"
+        index += 1
+    return command, samples
+
+
+# source of a bench's figures
+
+def netlist_tag(run_folder, bench):
+    decks = glob.glob(os.path.join(run_folder, bench, "*", "cells.spice"))
+    if not decks:
+        raise DatasheetError(f"no run of bench {bench} under {os.path.relpath(run_folder, ROOT)}")
+    extracted = []
+    for deck in decks:
+        with open(deck) as handle:
+            extracted.append(EXTRACTED_MARK in handle.read())
+    if all(extracted):
+        return "extracted core"
+    if not any(extracted):
+        return "schematic"
+    raise DatasheetError(f"bench {bench} ran with the core both drawn and not")
+
+
+# tables
+
+def results_table(config, rows, values, corners, run_folder, stretch):
+    lines = ["| Row | Limit | Worst | Where | Status | Source | Command |",
+             "|---|---|---|---|---|---|---|"]
+    for row in rows:
+        if bool(row.get("stretch")) != stretch:
+            continue
+        bench = row["figure"].split(".")[0]
+        summary = summarise(row, values, corners)
+        entry = summary["entry"]
+        source = netlist_tag(run_folder, bench)
+        if bench == "model":
+            source = f"model, fitted on the {source}"
+        command, samples = command_for(config, bench, entry["where"])
+        if samples is not None:
+            command += f" --samples {row.get('samples', samples)}"
+        status = "met" if summary["met"] else ("above target" if stretch else "**unmet**")
+        unit = f" {entry['unit']}" if entry["unit"] else ""
+        lines.append(f"| {row['name']} | {limit_text(row)} | {number(entry['value'])}{unit} | "
+                     f"{entry['where']} | {status} | {source} | `{command}` |")
+    return "\n".join(lines)
+
+
+def crossing_table(rows, values, crossings):
+    lines = ["| Row | Limit | " + " | ".join(crossings) + " | Status |",
+             "|---|---|" + "---|" * len(crossings) + "---|"]
+    shown = 0
+    for row in rows:
+        if row.get("stretch"):
+            continue
+        entries = [entry for entry in values if entry["row"] == row["name"]]
+        if not entries:
+            continue
+        low, high = row.get("min"), row.get("max")
+        cells = []
+        for corner in crossings:
+            here = [entry for entry in entries if entry["where"].split()[0] == corner]
+            if not here:
+                raise DatasheetError(f"crossing run holds row {row['name']} but not at {corner}")
+            cells.append(number(worst(here, low, high)["value"]))
+        met = all(margin(entry["value"], low, high) >= 0 for entry in entries)
+        lines.append(f"| {row['name']} | {limit_text(row)} | " + " | ".join(cells) +
+                     f" | {'met' if met else '**unmet**'} |")
+        shown += 1
+    if shown == 0:
+        raise DatasheetError("the crossing runs hold no row")
+    return "\n".join(lines)
+
+
+def model_table(run_folder, corners):
+    lines = ["| Corner | Gain (dB) | Pole (MHz) | a3 (V/V³) | Offset (µV) | Noise (nV/√Hz) | "
+             "Model THD (dBc) | Transistor THD (dBc) | Distance (dB) |",
+             "|---|---|---|---|---|---|---|---|---|"]
+    fits = {}
+    for corner in corners:
+        folder = os.path.join(run_folder, "model", corner)
+        try:
+            fit = model.read_fit(os.path.join(folder, model.FIT_NAME))
+        except model.FitError as error:
+            raise DatasheetError(str(error))
+        printed = read_figures(os.path.join(folder, "command.log"),
+                               ["thd_dbc", "thd_transistor_dbc", "thd_delta_db"])
+        fits[corner] = fit
+        lines.append(
+            f"| {corner} | {20 * math.log10(fit['GAIN']):.3f} | {fit['POLE_HZ'] / 1e6:.2f} | "
+            f"{fit['A3']:.3f} | {fit['VOS'] * 1e6:.3f} | {fit['VN'] * 1e9:.2f} | "
+            f"{printed['thd_dbc']:.2f} | {printed['thd_transistor_dbc']:.2f} | {printed['thd_delta_db']:.2f} |")
+    return "\n".join(lines), fits
+
+
+def sweep_table(path):
+    if not os.path.isfile(path):
+        raise DatasheetError(f"{os.path.relpath(path, ROOT)}: no such file, run model/thd_sweep.py first")
+    lines = ["| Output (Vpp) | THD (dBc) |", "|---|---|"]
+    with open(path, newline="") as handle:
+        reader = csv.reader(handle)
+        if next(reader, None) != ["target_vpp", "fund_vpp", "thd_dbc"]:
+            raise DatasheetError(f"{path}: unexpected header")
+        count = 0
+        for fields in reader:
+            try:
+                vpp, thd = float(fields[1]), float(fields[2])
+            except (ValueError, IndexError):
+                raise DatasheetError(f"{path}: garbled line {fields}")
+            lines.append(f"| {vpp:.2f} | {thd:.1f} |")
+            count += 1
+    if count == 0:
+        raise DatasheetError(f"{path}: no amplitudes")
+    return "\n".join(lines)
+
+
+def fault_figure(report_path, fault):
+    if not os.path.isfile(report_path):
+        raise DatasheetError(f"{os.path.relpath(report_path, ROOT)}: no such file")
+    with open(report_path) as handle:
+        report = json.load(handle)
+    items = report.get("checks", {}).get("faults", {}).get("items", [])
+    for item in items:
+        if item.get("name") == fault:
+            match = re.search(r"caught by spec:(\w+): (-?[\d.]+(?:e[-+]?\d+)?) (\S+).* at (\w+)", item["text"])
+            if not match:
+                raise DatasheetError(f"fault {fault}: cannot read {item['text']!r}")
+            return float(match.group(2)), match.group(3), match.group(4)
+    raise DatasheetError(f"fault {fault} is not in {os.path.relpath(report_path, ROOT)}")
+
+
+# assembly
+
+def fill(template, parts):
+    used = set()
+
+    def replace(match):
+        name = match.group(1)
+        if name not in parts:
+            raise DatasheetError(f"template asks for {name}, which is not generated")
+        used.add(name)
+        return str(parts[name])
+
+    text = re.sub(r"\{\{(\w+)\}\}", replace, template)
+    unused = set(parts) - used
+    if unused:
+        raise DatasheetError(f"generated parts not placed: {', '.join(sorted(unused))}")
+    return text
+
+
+def generated(what, source):
+    return f"<!-- generated by doc/datasheet.py from {source} -->\n{what}\n<!-- end of generated part -->"
+
+
+def build():
+    import handcalc
+    import plots
+
+    config = load_config(CONFIG)
+    corners = [corner["name"] for corner in config["corner"]]
+    run_folder = os.path.join(RUNS, "itadeg", "spec")
+    values_path = os.path.join(run_folder, "values.csv")
+    values = read_values(values_path)
+    values_source = os.path.relpath(values_path, ROOT)
+
+    core = load_config(CORE_CONFIG)
+    core_folder = os.path.join(RUNS, "itadeg_core", "spec")
+    core_values = read_values(os.path.join(core_folder, "values.csv"))
+
+    crossing = load_config(CROSSING_CONFIG)
+    crossings = [corner["name"] for corner in crossing["corner"] if corner["name"] not in corners]
+    crossing_values = (read_values(os.path.join(RUNS, "crossings", "spec", "values.csv")) +
+                       read_values(os.path.join(RUNS, "crossings_thd", "spec", "values.csv")))
+    for bench in ("bias", "function", "thd"):
+        folder = "crossings_thd" if bench == "thd" else "crossings"
+        if netlist_tag(os.path.join(RUNS, folder, "spec"), bench) != "extracted core":
+            raise DatasheetError(f"the crossing run of {bench} did not use the extracted core")
+
+    models, fits = model_table(run_folder, corners)
+    startup_rows = [row for row in config["spec"] if row["figure"].split(".")[0] in ("startup", "powerdown")]
+
+    # figures quoted in the text
+    frequency, density = plots.read_noise(os.path.join(run_folder, "noise", "typical", "noise_out.txt"))
+    flicker = plots.flicker_corner(frequency, density)
+    if flicker is None:
+        raise DatasheetError("no 1/f corner in the typical noise record")
+    body = read_figures(BODY_LOG, BODY_FIGURES)
+    fold = {corner: read_figures(os.path.join(run_folder, "bias", corner, "run.log"), ["f_v"])["f_v"]
+            for corner in corners}
+    fold_low = min(fold, key=fold.get)
+    fold_high = max(fold, key=fold.get)
+    gain_loss, gain_unit, gain_corner = fault_figure(
+        os.path.join(RUNS, "itadeg", "report.json"), "follower_body_on_substrate")
+
+    parts = {
+        "results": generated(results_table(CONFIG, config["spec"], values, corners, run_folder, False),
+                             f"{values_source} after `signoff run {CONFIG}`"),
+        "stretch": generated(results_table(CONFIG, config["spec"], values, corners, run_folder, True),
+                             values_source),
+        "core": generated(results_table(CORE_CONFIG, core["spec"], core_values, corners, core_folder, False),
+                          f"build/signoff/itadeg_core/spec/values.csv after `signoff run {CORE_CONFIG}`"),
+        "model": generated(models, "the model bench's runs of the sign-off"),
+        "sweep": generated(sweep_table(SWEEP), "build/datasheet/model_thd_amplitude.csv from model/thd_sweep.py"),
+        "blocks": generated(handcalc.tables(BLOCKS_LOG), f"`{BLOCKS_COMMAND}` and doc/handcalc.py"),
+        "crossings": generated(crossing_table(config["spec"], crossing_values, crossings),
+                               "build/signoff/crossings and crossings_thd after `make crossings`"),
+        "startup": generated(results_table(CONFIG, startup_rows, values, corners, run_folder, False),
+                             values_source),
+        "flicker_khz": f"{flicker / 1e3:.0f}",
+        "white_nv": f"{min(density) * 1e9:.1f}",
+        "typical_gain_db": f"{20 * math.log10(fits['typical']['GAIN']):.2f}",
+        "body_gain_db": f"{gain_loss:.2f}",
+        "body_corner": gain_corner,
+        "tied_vsg": f"{body['vsg_tied_v']:.2f}",
+        "well_vsg_low": f"{body['vsg_well_cm_low_v']:.2f}",
+        "well_vsg_high": f"{body['vsg_well_cm_high_v']:.2f}",
+        "gmb_gm": f"{body['gmb_gm_sub']:.2f}",
+        "vgs_extra_mv": f"{(body['vgs_sub_v'] - body['vgs_iso_v']) * 1e3:.0f}",
+        "fold_low_v": f"{fold[fold_low]:.2f}",
+        "fold_low_corner": fold_low,
+        "fold_high_v": f"{fold[fold_high]:.2f}",
+        "fold_high_corner": fold_high,
+    }
+    if gain_unit != "dB":
+        raise DatasheetError(f"fault figure in {gain_unit}, expected dB")
+
+    with open(TEMPLATE) as handle:
+        template = handle.read()
+    header = ("<!-- This file is generated by doc/datasheet.py (make datasheet) from doc/datasheet.in.md "
+              "and the last sign-off runs. Edit the template, not this file. -->\n\n")
+    return header + fill(template, parts)
+
+
+def main():
+    print("datasheet: collecting the figures of the last sign-off runs", flush=True)
+    try:
+        text = build()
+    except (DatasheetError, ValueError, OSError) as error:
+        print(f"datasheet: {error}", file=sys.stderr)
+        return 1
+    with open(OUTPUT, "w") as handle:
+        handle.write(text)
+    print(f"datasheet: wrote {os.path.relpath(OUTPUT, ROOT)}", flush=True)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

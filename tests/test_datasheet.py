@@ -1,0 +1,122 @@
+"""Datasheet generator tests"""
+
+import json
+import os
+import sys
+
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+CASES = os.path.join(ROOT, "tests", "cases")
+sys.path.insert(0, os.path.join(ROOT, "doc"))
+
+import datasheet  # noqa: E402
+
+CORNERS = ["typical", "slow", "fast", "slow_hot"]
+
+
+def entries(*pairs):
+    return [{"row": "gain", "where": where, "value": value, "unit": "dB"} for where, value in pairs]
+
+
+# picking the worst
+
+def test_worst_of_a_max_row_both_orders():
+    first = entries(("typical", -77.8), ("slow", -73.8))
+    assert datasheet.worst(first, None, -60)["where"] == "slow"
+    assert datasheet.worst(list(reversed(first)), None, -60)["where"] == "slow"
+
+
+def test_worst_of_a_min_row_both_orders():
+    first = entries(("typical", 28.3e6), ("slow", 27.5e6))
+    assert datasheet.worst(first, 2e6, None)["where"] == "slow"
+    assert datasheet.worst(list(reversed(first)), 2e6, None)["where"] == "slow"
+
+
+def test_worst_of_a_window_row_both_orders():
+    # 19.6 is 0.1 dB from the lower limit, 20.3 is 0.2 dB from the upper one
+    first = entries(("typical", 20.3), ("slow", 19.6))
+    assert datasheet.worst(first, 19.5, 20.5)["where"] == "slow"
+    assert datasheet.worst(list(reversed(first)), 19.5, 20.5)["where"] == "slow"
+
+
+def test_summary_marks_a_miss_and_a_missing_corner():
+    row = {"name": "gain", "min": 19.5, "max": 20.5}
+    values = entries(("typical", 20.0), ("slow", 19.4), ("fast", 20.1), ("slow_hot", 20.0))
+    summary = datasheet.summarise(row, values, CORNERS)
+    assert not summary["met"] and summary["entry"]["value"] == 19.4
+
+    with pytest.raises(datasheet.DatasheetError, match="no value at fast"):
+        datasheet.summarise(row, values[:2] + values[3:], CORNERS)
+    with pytest.raises(datasheet.DatasheetError, match="no value"):
+        datasheet.summarise({"name": "noise", "max": 30}, values, CORNERS)
+
+
+def test_row_corners_narrow_the_check():
+    row = {"name": "gain", "min": 19.9, "max": 20.1, "corners": ["typical"]}
+    summary = datasheet.summarise(row, entries(("typical", 19.98)), CORNERS)
+    assert summary["met"]
+
+
+# commands
+
+def test_command_for_a_sample_and_a_parameter():
+    command, sample = datasheet.command_for("signoff/itadeg.toml", "thd", "slow vcm=1.0 sample 9")
+    assert command == "signoff sim signoff/itadeg.toml thd --corner slow --at vcm=1.0"
+    assert sample == "9"
+
+
+# records
+
+def test_values_read():
+    values = datasheet.read_values(os.path.join(CASES, "datasheet_values.csv"))
+    print(values)
+    assert [entry["where"] for entry in values] == ["typical", "slow vcm=1.0"]
+    assert values[1]["value"] == pytest.approx(-73.8075)
+
+
+@pytest.mark.parametrize("name, message", [
+    ("datasheet_missing.csv", "no such file"),
+    ("datasheet_header.csv", "header"),
+    ("datasheet_garbled.csv", "not a number"),
+    ("datasheet_fields.csv", "fields"),
+])
+def test_values_broken(name, message):
+    with pytest.raises(datasheet.DatasheetError, match=message):
+        datasheet.read_values(os.path.join(CASES, name))
+
+
+def test_figures_read_and_missing(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("noise text\nf_v = 5.602e-01\nvsg = oops\n")
+    assert datasheet.read_figures(str(log), ["f_v"]) == {"f_v": pytest.approx(0.5602)}
+    with pytest.raises(datasheet.DatasheetError, match="not a number"):
+        datasheet.read_figures(str(log), ["vsg"])
+    with pytest.raises(datasheet.DatasheetError, match="missing g_v"):
+        datasheet.read_figures(str(log), ["f_v", "g_v"])
+
+
+def test_fault_figure(tmp_path):
+    report = tmp_path / "report.json"
+    text = "caught by spec:model_gain: 18.46918 dB (at least 19.5, at most 20.5) at typical"
+    report.write_text(json.dumps({"checks": {"faults": {"items": [
+        {"name": "follower_body_on_substrate", "status": "pass", "text": text}]}}}))
+    assert datasheet.fault_figure(str(report), "follower_body_on_substrate") == (18.46918, "dB", "typical")
+    with pytest.raises(datasheet.DatasheetError, match="not in"):
+        datasheet.fault_figure(str(report), "another_fault")
+
+
+# template
+
+def test_fill_places_every_part():
+    assert datasheet.fill("a {{x}} b", {"x": 1}) == "a 1 b"
+    with pytest.raises(datasheet.DatasheetError, match="asks for y"):
+        datasheet.fill("{{y}}", {})
+    with pytest.raises(datasheet.DatasheetError, match="not placed"):
+        datasheet.fill("plain", {"x": 1})
+
+
+def test_limit_text():
+    assert datasheet.limit_text({"min": 19.5, "max": 20.5, "unit": "dB"}) == "19.5 to 20.5 dB"
+    assert datasheet.limit_text({"min": 2e6, "unit": "Hz"}) == "≥ 2e6 Hz"
+    assert datasheet.limit_text({"max": -60, "unit": "dBc"}) == "≤ -60 dBc"
