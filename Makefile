@@ -42,11 +42,13 @@ model:
 	$(PYTHON) model/thd_sweep.py build/signoff/itadeg.sim.model/spec/model/$(CORNER)/model_fit.txt \
 	  --corner $(CORNER) --csv build/model/thd_amplitude_$(CORNER).csv
 
-# the shortest bench of each block at the crossings of the operating ranges, ten mismatch samples
-# where a row has samples
+# the shortest bench of each block at the crossings of the operating ranges
+# The output CM runs over ten mismatch samples, and THD at input CM 1.0 V only.
 crossings:
-	signoff sim benches/crossings.toml bias transfer loops cmerr function startup powerdown \
-	  --corner $(CROSSING_LIST) --samples 10 --out build/signoff/crossings
+	signoff sim benches/crossings.toml bias transfer loops function startup powerdown \
+	  --corner $(CROSSING_LIST) --samples 0 --out build/signoff/crossings
+	signoff sim benches/crossings.toml cmerr --corner $(CROSSING_LIST) --samples 10 \
+	  --out build/signoff/crossings_cmerr
 	signoff sim benches/crossings.toml thd --corner $(CROSSING_LIST) --at vcm=1.0 --samples 0 \
 	  --out build/signoff/crossings_thd
 

@@ -122,7 +122,7 @@ def summarise(row, values, corners):
 
     # every corner the row names must be present
     wanted = row.get("corners", corners)
-    seen = {entry["where"].split()[0] for entry in entries}
+    seen = {corner_of(entry["where"]) for entry in entries}
     absent = [corner for corner in wanted if corner not in seen]
     if absent:
         raise DatasheetError(f"row {row['name']} has no value at {', '.join(absent)}")
@@ -150,20 +150,20 @@ def number(value):
     return f"{value:.4g}"
 
 
-def command_for(config, bench, where):
-    words = where.split()
-    command = f"signoff sim {config} {bench} --corner {words[0]}"
-    samples = None
-    index = 1
-    while index < len(words):
-        if words[index] == "sample" and index + 1 < len(words):
-            samples = words[index + 1]
-            index += 2
-            continue
-        if "=" in words[index]:
-            command += f" --at {words[index]}"
-        index += 1
-    return command, samples
+def corner_of(where):
+    match = re.match(r"[A-Za-z_0-9]+", where)
+    if not match:
+        raise DatasheetError(f"cannot read a corner from {where!r}")
+    return match.group(0)
+
+
+def command_for(config, bench, where, samples=None):
+    command = f"signoff sim {config} {bench} --corner {corner_of(where)}"
+    for setting in re.findall(r"\b\w+=\S+", where):
+        command += f" --at {setting.rstrip(',')}"
+    if samples:
+        command += f" --samples {samples}"
+    return command
 
 
 # source of a bench's figures
@@ -197,9 +197,7 @@ def results_table(config, rows, values, corners, run_folder, stretch):
         source = netlist_tag(run_folder, bench)
         if bench == "model":
             source = f"model, fitted on the {source}"
-        command, samples = command_for(config, bench, entry["where"])
-        if samples is not None:
-            command += f" --samples {row.get('samples', samples)}"
+        command = command_for(config, bench, entry["where"], row.get("samples"))
         status = "met" if summary["met"] else ("above target" if stretch else "**unmet**")
         unit = f" {entry['unit']}" if entry["unit"] else ""
         lines.append(f"| {row['name']} | {limit_text(row)} | {number(entry['value'])}{unit} | "
@@ -220,7 +218,7 @@ def crossing_table(rows, values, crossings):
         low, high = row.get("min"), row.get("max")
         cells = []
         for corner in crossings:
-            here = [entry for entry in entries if entry["where"].split()[0] == corner]
+            here = [entry for entry in entries if corner_of(entry["where"]) == corner]
             if not here:
                 raise DatasheetError(f"crossing run holds row {row['name']} but not at {corner}")
             cells.append(number(worst(here, low, high)["value"]))
@@ -249,7 +247,7 @@ def model_table(run_folder, corners):
         fits[corner] = fit
         lines.append(
             f"| {corner} | {20 * math.log10(fit['GAIN']):.3f} | {fit['POLE_HZ'] / 1e6:.2f} | "
-            f"{fit['A3']:.3f} | {fit['VOS'] * 1e6:.3f} | {fit['VN'] * 1e9:.2f} | "
+            f"{fit['A3']:.3f} | {round(fit['VOS'] * 1e6, 3) + 0.0:.3f} | {fit['VN'] * 1e9:.2f} | "
             f"{printed['thd_dbc']:.2f} | {printed['thd_transistor_dbc']:.2f} | {printed['thd_delta_db']:.2f} |")
     return "\n".join(lines), fits
 
@@ -330,11 +328,11 @@ def build():
 
     crossing = load_config(CROSSING_CONFIG)
     crossings = [corner["name"] for corner in crossing["corner"] if corner["name"] not in corners]
-    crossing_values = (read_values(os.path.join(RUNS, "crossings", "spec", "values.csv")) +
-                       read_values(os.path.join(RUNS, "crossings_thd", "spec", "values.csv")))
-    for bench in ("bias", "function", "thd"):
-        folder = "crossings_thd" if bench == "thd" else "crossings"
-        if netlist_tag(os.path.join(RUNS, folder, "spec"), bench) != "extracted core":
+    crossing_values = []
+    for folder, bench in (("crossings", "function"), ("crossings_cmerr", "cmerr"), ("crossings_thd", "thd")):
+        spec = os.path.join(RUNS, folder, "spec")
+        crossing_values += read_values(os.path.join(spec, "values.csv"))
+        if netlist_tag(spec, bench) != "extracted core":
             raise DatasheetError(f"the crossing run of {bench} did not use the extracted core")
 
     models, fits = model_table(run_folder, corners)
@@ -364,14 +362,14 @@ def build():
         "sweep": generated(sweep_table(SWEEP), "build/datasheet/model_thd_amplitude.csv from model/thd_sweep.py"),
         "blocks": generated(handcalc.tables(BLOCKS_LOG), f"`{BLOCKS_COMMAND}` and doc/handcalc.py"),
         "crossings": generated(crossing_table(config["spec"], crossing_values, crossings),
-                               "build/signoff/crossings and crossings_thd after `make crossings`"),
+                               "build/signoff/crossings, crossings_cmerr and crossings_thd after `make crossings`"),
         "startup": generated(results_table(CONFIG, startup_rows, values, corners, run_folder, False),
                              values_source),
         "flicker_khz": f"{flicker / 1e3:.0f}",
         "white_nv": f"{min(density) * 1e9:.1f}",
-        "typical_gain_db": f"{20 * math.log10(fits['typical']['GAIN']):.2f}",
         "body_gain_db": f"{gain_loss:.2f}",
         "body_corner": gain_corner,
+        "built_gain_db": f"{20 * math.log10(fits[gain_corner]['GAIN']):.2f}",
         "tied_vsg": f"{body['vsg_tied_v']:.2f}",
         "well_vsg_low": f"{body['vsg_well_cm_low_v']:.2f}",
         "well_vsg_high": f"{body['vsg_well_cm_high_v']:.2f}",

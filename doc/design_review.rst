@@ -72,11 +72,12 @@ rows in ``signoff/itadeg.toml``. No limit was eased.
        tolerances allow, so THD would pass or fail on numerics.
      - medium
      - One THD method: reltol 1e-5, maximum step T/2000, two periods settled,
-       FFT over exactly eight periods, rectangular window. The model's THD will
-       be taken the same way with its noise off.
+       FFT over exactly eight periods, rectangular window. The model's THD is
+       taken the same way with its noise off, and its third-order term comes
+       from a DC sweep at the same reltol.
      - ``thd`` bench; the linear resistor case in ``tests/cases`` whose floor
        must read below -100 dBc (``tests/test_thd_fft.py``); row
-       ``model_thd`` once the model exists.
+       ``model_thd`` at every corner (``model`` bench).
    * - 8
      - At the slow corner the start-up row passes with the start-up injector
        still on, and no bench checks a loop stuck in a wrong state, an EN
@@ -188,9 +189,10 @@ rows in ``signoff/itadeg.toml``. No limit was eased.
        while the bridge signal sits near DC; the specification holds only
        100 kHz.
      - note
-     - To be stated in the datasheet with its noise plot. The chopped mode is
-       the remedy.
-     - The datasheet, which is not built yet (``signoff/pending``).
+     - Stated in the datasheet with its noise plot, which marks the corner
+       (31 kHz at typical). The chopped mode is the remedy.
+     - Noise plot of the datasheet from the noise bench's spectrum, 100 Hz to
+       10 MHz (``make datasheet``).
    * - 21
      - Over 10 mismatch samples at slow, CM 1.0 V, the worst THD was -68.4 dBc
        against -72.9 dBc nominal, from an HD2 that the symmetric circuit

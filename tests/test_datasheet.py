@@ -61,9 +61,11 @@ def test_row_corners_narrow_the_check():
 # commands
 
 def test_command_for_a_sample_and_a_parameter():
-    command, sample = datasheet.command_for("signoff/itadeg.toml", "thd", "slow vcm=1.0 sample 9")
-    assert command == "signoff sim signoff/itadeg.toml thd --corner slow --at vcm=1.0"
-    assert sample == "9"
+    command = datasheet.command_for("signoff/itadeg.toml", "thd", "slow vcm=1.0 sample 9", 10)
+    assert command == "signoff sim signoff/itadeg.toml thd --corner slow --at vcm=1.0 --samples 10"
+    command = datasheet.command_for("signoff/itadeg.toml", "offset", "typical, sigma of 40 samples", 40)
+    assert command == "signoff sim signoff/itadeg.toml offset --corner typical --samples 40"
+    assert datasheet.command_for("c.toml", "ac", "fast") == "signoff sim c.toml ac --corner fast"
 
 
 # records

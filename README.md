@@ -1,6 +1,6 @@
 # itadeg
 
-itadeg is a current-feedback instrumentation amplifier for the bridge-sensor front end of an industrial transmitter chip on IHP SG13G2. It gives 20.0 dB of differential gain, set by a ratio of rppd resistors, and drives a 20 kohm, 2 pF differential ADC sampling load with its output common mode at 0.31 VDD. It runs from 3.0 to 3.6 V over -40 to 105 C on the 3.3 V sg13_hv devices.
+itadeg is a current-feedback instrumentation amplifier for the bridge-sensor front end of an industrial transmitter chip on IHP SG13G2. It gives 20.0 dB of differential gain, set by a ratio of rppd resistors, and drives a 20 kohm, 2 pF differential ADC sampling load with its output common mode at 0.31 VDD. It runs from 3.0 to 3.6 V over -40 to 105 C on the 3.3 V sg13_hv devices. Its datasheet, with every figure, the SystemVerilog model and each block's hand calculation, is `doc/datasheet.md`.
 
 Each input drives a PMOS flipped voltage follower (FVF). The two followers force the input difference across R1, and the shunt device of each follower carries the resulting current. A matched copy of that current passes through a folded common-gate cascode into the R2 load, and isolated NMOS source followers drive the ADC. Each input PMOS sits in its own n-well tied to its source, and each output follower in an isolated p-well tied to its source, so neither loses gain to the body effect. The follower's drain is folded to a low node F because, at 3.0 V and above, the classic FVF would need an input above 1.4 V to keep the input device saturated.
 
@@ -48,7 +48,7 @@ Every figure below comes from `make check` (`signoff run signoff/itadeg.toml`) a
 | Reference current after each ramp | 2 to 40 uA | 10.0 uA | 7.6 uA | slow | `signoff sim signoff/itadeg.toml startup` | extracted core |
 | THD stretch | at most -70 dBc | -77.8 dBc | -73.8 dBc | slow, CM 1.0 V | `signoff sim signoff/itadeg.toml thd` | extracted core |
 | Dynamic range, 1 kHz to 1 MHz (estimate) | at least 62 dB | 66.4 dB | 65.5 dB | slow_hot | `signoff sim signoff/itadeg.toml noise` | extracted core |
-| Model THD against transistors | at most 3 dB | not built | | | not built | |
+| Model THD against transistors | at most 3 dB | 0.06 dB | 0.09 dB | slow | `signoff sim signoff/itadeg.toml model` | model, fitted on the extracted core |
 
 The project's own rows, from the design review:
 
@@ -69,6 +69,8 @@ The project's own rows, from the design review:
 | Supply current with EN low, CM 1.0 and 1.6 V | at most 1 uA | 2.2 nA | 21.5 nA | fast, CM 1.6 V | `signoff sim signoff/itadeg.toml powerdown` | extracted core |
 | Reference current 20 us after EN rises | 2 to 40 uA | 10.0 uA | 7.6 uA | slow | `signoff sim signoff/itadeg.toml powerdown` | extracted core |
 | Output CM 20 us after EN rises | at most 50 mV | 2.4 mV | 4.0 mV | slow, CM 1.6 V | `signoff sim signoff/itadeg.toml powerdown` | extracted core |
+| Reference current, bias block | 4 to 25 uA | 10.0 uA | 7.6 uA | slow | `signoff sim signoff/itadeg.toml bias` | schematic (bias block alone) |
+| Gain of the fitted model | 19.5 to 20.5 dB | 19.98 dB | 19.96 dB | slow | `signoff sim signoff/itadeg.toml model` | model, fitted on the extracted core |
 
 The core's own configuration, `signoff/itadeg_core.toml` (kind analog, the same four corners), passes DRC, LVS and extraction and holds the core's gain from the input difference to the R2 ends between 20.26 and 20.86 dB: 20.52 dB at typical, 20.51 dB at fast (`signoff sim signoff/itadeg_core.toml core`, extracted core). The ideal 2·R2/R1 is 20.56 dB.
 
@@ -76,7 +78,7 @@ At the fast and slow_hot corners the idle supply current is 1.44 and 1.45 mA (`s
 
 ## Using it
 
-You need ngspice (with the OSDI models of the kit), the ihp-sg13g2 kit under `$PDK_ROOT`, KLayout, Magic and Netgen, Python 3 with numpy, pytest and the klayout module, and `signoff`. signoff is the project's sign-off tool. It runs every bench at every corner, checks the drawn core with DRC, LVS and extraction, and holds each figure to its limit. Its last line decides: only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list in `signoff/pending`.
+You need ngspice (with the OSDI models of the kit), the ihp-sg13g2 kit under `$PDK_ROOT`, KLayout, Magic and Netgen, Icarus Verilog, Python 3 with numpy, pytest, matplotlib and the klayout module, and `signoff`. signoff is the project's sign-off tool. It runs every bench at every corner, checks the drawn core with DRC, LVS and extraction, and holds each figure to its limit. Its last line decides: only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list in `signoff/pending`.
 
 | Command | What it does |
 |---|---|
@@ -84,6 +86,8 @@ You need ngspice (with the OSDI models of the kit), the ihp-sg13g2 kit under `$P
 | `make mc` | Runs the fixed-seed mismatch benches: offset over 40 samples, the output common mode over 40 samples at typical, slow and fast, and THD over 10 samples at slow. |
 | `make layout` | Draws the core from `layout/itadeg_core.py`, runs `signoff run signoff/itadeg_core.toml` (DRC, LVS, extraction and the core's own row), the project's rule script and the ac bench on the extracted core. |
 | `make crossings` | Runs the shortest bench of each block at the crossings of the operating ranges, outside CI. |
+| `make model` | Fits the SystemVerilog model at one corner (`CORNER=...`), runs it in Icarus Verilog against the transistor THD at the same corner and sweeps its THD over the output amplitude. |
+| `make datasheet` | Writes `doc/datasheet.md` and its plots from the last sign-off runs, running those that are missing first. |
 | `make check` | The test command: the project's own tests (`pytest tests`), then `signoff run` on every configuration in `signoff/` and the rule script on the drawn core. |
 
 `.ci/run` installs what is missing, draws the core and runs `make check`.
@@ -148,12 +152,19 @@ Every deck in `benches/` feeds INP and INN from VCM ± vd/2 through 1 kohm per l
 | cmerr | operating point | cm_err_mv, the output CM's distance from 0.31 VDD |
 | transfer | operating point | gds_sink_gm7, (gds6 + gds6c)/gm7 |
 | bias | the bias block alone with its loads | ibias_ua, f_v, g_v, idd_ua |
+| model | command bench `benches/model.py`: DC sweep, AC, .noise and THD of the whole circuit, the model in Icarus | gain_db, pole_hz, a3, vos_mv, vn_nv, thd_dbc of the model, thd_transistor_dbc and thd_delta_db |
+| blocks | operating point and small-signal injections, run with `--schematic` by `make datasheet` | the device and node figures that `doc/handcalc.py` sets against its hand calculations |
+| body | single devices with the body on the source and off it | VSG and VGS, gmb/gm |
 | core | AC on the whole circuit for the core's own configuration (`signoff/itadeg_core.toml`), so the core's loops close and G, O and MID see the blocks they drive | gain_o_db, from the input difference to the R2 ends |
 
 The THD method takes reltol 1e-5, a maximum step of T/2000, two settled periods and an FFT over exactly eight periods with a rectangular window. Its floor reads near -205 dBc on the linear resistor case in `tests/cases/thd_linear.sp`. Where the loop phase rises from DC, the loops bench takes the margin as the phase's distance past +180 degrees.
 
 `layout/check_rules.py` measures two of the kit's rules on the drawn core, as the specification states them: every N+ area outside a well lies within 20 um of a substrate tie (LU.b), and the space beside wide lines on Metal1 to Metal5 and TopMetal2. It prints its worst figure for each rule and fails on a violation.
 
-## Not built yet
+## Datasheet and model
 
-The SystemVerilog model, the datasheet and the fault that comes with the model are listed in `signoff/pending`, which CI prints. See `doc/design_review.rst` for the review of the plan and of the first circuit, and `doc/design_notes.md` for the design failures met so far, the crossing table and the wiring resistance of R1 and R2.
+`doc/datasheet.md` is the user guide: pins, operating conditions, every row with its worst corner and the command that made it, start-up and power-down, the crossing table, the plots, the SystemVerilog model and its fit at each corner, each block's figures against its hand calculation and how the technique was adapted to the 3.3 V devices. `make datasheet` generates it from `doc/datasheet.in.md` and the last sign-off runs.
+
+`model/itadeg.sv` is the real-valued model (gain, one pole, third-order term, offset and white noise, with EN). `model/tb_itadeg.sv` drives it with the THD stimulus. The model bench fits it at each corner of the sign-off and holds its THD within 3 dB of the transistors.
+
+See `doc/design_review.rst` for the review of the plan and of the first circuit, and `doc/design_notes.md` for the design failures met so far, the crossing table and the wiring resistance of R1 and R2. `signoff/pending`, which CI prints, lists what is still open.

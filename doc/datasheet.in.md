@@ -133,10 +133,10 @@ The model's THD against output amplitude, swept with the typical fit in Icarus b
 
 Flipped-voltage-follower current feedback comes from low-voltage bulk CMOS at 1.2 to 1.8 V, where the follower's drain drives the gate of its shunt device directly and every device shares the substrate or one well. On the sg13_hv devices at 3.0 to 3.6 V four changes were needed. The figures from the body bench are `signoff sim signoff/itadeg.toml body --corner typical`, schematic, single devices at the design's currents.
 
-**The folded drain.** In the classic follower the input device's drain sits at the shunt gate, VDD - VSG2. To stay saturated the input device then needs its gate above VDD - VSG2 - |VTP|, which is 1.4 V at 3.0 V supply and 2.1 V at 3.6 V (hand calculation with VSG2 near 0.9 V and |VTP| near 0.7 V). That lies above most of the 1.0 to 1.6 V input range. The drain is therefore folded into the low node F, held near 0.55 V by the sink M4, and the common-gate device M3 carries the loop signal up to Y.
+**The folded drain.** In the classic follower the input device's drain sits at the shunt gate, VDD - VSG2. To stay saturated the input device then needs its gate above VDD - VSG2 - |VTP|, which is 1.4 V at 3.0 V supply and 2.0 V at 3.6 V (hand calculation with VSG2 near 0.9 V and |VTP| near 0.7 V). That lies above most of the 1.0 to 1.6 V input range. The drain is therefore folded into the low node F, held near 0.55 V by the sink M4, and the common-gate device M3 carries the loop signal up to Y.
 
 **Wells tied to the sources.** Each input half sits in its own n-well tied to its source X. With the well on VDD, as in a shared-well layout, the body bench reads VSG of {{well_vsg_low}} V at input CM 1.0 V and {{well_vsg_high}} V at 1.6 V, against {{tied_vsg}} V with the well on the source at every CM. The extra 0.3 to 0.45 V would push X above the headroom of M2 at the top of the CM range, and its CM dependence would move the follower's operating point over the range.
 
-**Isolated output followers.** MF1 and MF2 sit in isolated p-wells (isolbox) with the body on the source. With the body on the substrate, the body bench reads gmb/gm = {{gmb_gm}} and {{vgs_extra_mv}} mV more VGS, which would close the output headroom at 3.0 V. The follower body fault of the sign-off run (the bodies of MF1 and MF2 moved to VSS) drops the fitted gain to {{body_gain_db}} dB at {{body_corner}}, against {{typical_gain_db}} dB for the circuit as built at typical.
+**Isolated output followers.** MF1 and MF2 sit in isolated p-wells (isolbox) with the body on the source. With the body on the substrate, the body bench reads gmb/gm = {{gmb_gm}} and {{vgs_extra_mv}} mV more VGS, which would close the output headroom at 3.0 V. The follower body fault of the sign-off run (the bodies of MF1 and MF2 moved to VSS) drops the fitted gain to {{body_gain_db}} dB at {{body_corner}}, against {{built_gain_db}} dB as built at the same corner.
 
 **Tracking cascode bias.** The constant-gm reference holds gm near 1/RB, so currents move with 1/(β·RB²) and overdrives with 1/(β·RB). Over the four corners the sinks' overdrive moves by about 0.6 to 1.7 times its typical value (hand calculation from the mobility and rppd spread). A fixed gate on M3 and M7 would either push the sinks into triode at slow_hot or waste F's and G's headroom at slow. VBN2 and VBN3 come from replica sinks with diode-connected common-gate devices, so F follows the sink's saturation voltage: the bias bench reads F = {{fold_low_v}} V at {{fold_low_corner}} and {{fold_high_v}} V at {{fold_high_corner}} (`signoff run signoff/itadeg.toml`, bias bench, schematic of the bias block with its replica loads).

@@ -243,8 +243,8 @@ The powerdown, startup and cmerr benches list such figures under `as_printed`.
 
 Before the corners were closed, the shortest bench of each block was run at the
 crossings of the specification's ranges that the four sign-off corners leave
-out, with the core extracted (`make crossings`, which runs `signoff sim
-benches/crossings.toml BENCH --corner NAME` for each). Passives run against the
+out, with the core extracted (`make crossings`, which then ran `signoff sim
+benches/crossings.toml BENCH --corner NAME` for each bench and corner). Passives run against the
 transistors: high-resistance passives with fast devices, low-resistance ones
 with slow devices.
 
@@ -268,3 +268,48 @@ first run of this table read 0.0099 for the sinks' gds against gm7 at ff,
 3.0 V, -40 C, which led to the wider M7 in the entry on the output conductance
 at G. The startup failure at ff, -40 C, wcs that an earlier note described does
 not occur (the entry on the isolbox above).
+
+Each of those calls emptied the bench's folder, so only the last crossing's
+records remained and the table above was typed from the logs. `make crossings`
+now runs every bench and crossing in one `signoff sim` call into
+build/signoff/crossings (THD into build/signoff/crossings_thd), and the
+datasheet's crossing table is generated from those runs.
+
+## Model parameter dropped by Icarus
+
+The first run of the model bench passed the fitted pole to `iverilog -P` as
+Python's repr of a numpy float (`np.float64(28306668.7)`). iverilog printed
+"invalid value specified for defparam", exited with 0 and built the model with
+the default pole, so the run looked clean. Every parameter is now written as a
+plain exponent number, and the bench fails when iverilog prints anything at
+all.
+
+## Model THD against the transistors
+
+The model's static curve is a cubic fitted to a DC sweep of ±50 mV at the THD
+bench's reltol of 1e-5, with the quadratic term fitted and dropped. The first
+fit at each corner already met the row (`signoff sim signoff/itadeg.toml model
+--corner C`, extracted core): the model's THD lay 0.06 dB from the transistors
+at typical, 0.09 dB at slow, 0.04 dB at fast and 0.07 dB at slow_hot. The
+transistor THD at 10 kHz is therefore set by the static curve, and the pole
+near 28 MHz adds nothing measurable. The fit's largest residual is 3.4 uV at
+slow, against a third-order deviation near 0.25 mV at full scale.
+
+## Flicker corner of the input noise
+
+The noise spectrum from 100 Hz to 10 MHz (`signoff sim signoff/itadeg.toml
+noise --corner typical`, extracted core) has its 1/f corner near 31 kHz, with
+323 nV/rtHz at 100 Hz against a white floor of 15.5 nV/rtHz. The specification
+holds the noise at 100 kHz only, which is met, but a bridge signal near DC sees
+the flicker part. The model carries white noise only. The datasheet states the
+corner, and a chopped input around the same core is the planned remedy.
+
+## Model fault
+
+A planted circuit fault must move a figure of the model. The chosen slip puts
+the bodies of the output followers MF1 and MF2 on VSS, the default hookup of an
+NMOS, while the isolation boxes stay. On a copy of the project the model bench
+then fitted 18.47 dB at typical (`signoff sim signoff/itadeg.toml model
+--corner typical`, extracted core), against 19.98 dB as built, so the row
+model_gain (19.5 to 20.5 dB) fails. The fault sits in the output block, which
+is still a schematic, so the extracted core does not hide it.
