@@ -33,31 +33,13 @@ class FitError(RuntimeError):
 # records
 
 def read_columns(path, columns):
-    if not os.path.isfile(path):
-        raise FitError(f"{path}: no such file")
-
-    rows = []
-    with open(path) as handle:
-        for number, line in enumerate(handle, 1):
-            fields = line.split()
-            if not fields:
-                continue
-            try:
-                values = [float(field) for field in fields]
-            except ValueError:
-                if not rows and number == 1:
-                    continue
-                raise FitError(f"{path}:{number}: not a number: {line.strip()!r}")
-            if len(values) != columns:
-                raise FitError(f"{path}:{number}: expected {columns} columns, found {len(values)}")
-            rows.append(values)
-
-    if not rows:
-        raise FitError(f"{path}: no samples")
-    record = np.array(rows)
+    try:
+        record = np.array(thd_fft.read_record(path, columns))
+    except thd_fft.RecordError as error:
+        raise FitError(str(error))
     if not np.all(np.isfinite(record)):
         raise FitError(f"{path}: a sample is not finite")
-    return record.T
+    return record
 
 
 # fits

@@ -19,7 +19,7 @@ class RecordError(ValueError):
     pass
 
 
-def read_record(path):
+def read_record(path, columns=2):
     if not os.path.isfile(path):
         raise RecordError(f"{path}: no such file")
 
@@ -36,14 +36,13 @@ def read_record(path):
                 if not rows and number == 1:
                     continue
                 raise RecordError(f"{path}:{number}: not a number: {line.strip()!r}")
-            if len(values) != 2:
-                raise RecordError(f"{path}:{number}: expected 2 columns, found {len(values)}")
+            if len(values) != columns:
+                raise RecordError(f"{path}:{number}: expected {columns} columns, found {len(values)}")
             rows.append(values)
 
     if not rows:
         raise RecordError(f"{path}: no samples")
-    record = np.array(rows)
-    return record[:, 0], record[:, 1]
+    return tuple(np.array(rows).T)
 
 
 def window(time, value, frequency=FREQUENCY, periods=PERIODS):
