@@ -57,7 +57,7 @@ Each input drives a PMOS flipped voltage follower (FVF). The two followers hold 
 
 ## Results
 
-Every figure in this section comes from `signoff run signoff/itadeg.toml` at the four corners above. Each bench simulates the whole amplifier with the core extracted from its layout (capacitance only) and the other four blocks as schematics with estimated wire loads, which the Source column calls "extracted core". Rows of the model are tagged "model" and were fitted at each corner on the same netlists. Where gives the worst corner, with its input common mode, parameter or mismatch sample where the row has them. The command repeats the worst figure on its own.
+Every figure in this section comes from `signoff run signoff/itadeg.toml` at the four corners above. Each bench except bias simulates the whole amplifier with the core extracted from its layout (capacitance only) and the other four blocks as schematics with estimated wire loads, which the Source column calls "extracted core". The bias bench runs the bias block alone with the gate loads of the other blocks, so its row is tagged "schematic". Rows of the model are tagged "model" and were fitted at each corner on the same netlists. Where gives the worst corner, with its input common mode, parameter or mismatch sample where the row has them. The command repeats the worst figure on its own.
 
 {{results}}
 
