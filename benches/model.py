@@ -26,7 +26,7 @@ SIMULATION_MINUTES = 20
 FIT_NAME = "model_fit.txt"
 
 
-class FitError(RuntimeError):
+class FitError(ValueError):
     pass
 
 
@@ -77,30 +77,45 @@ def fit_cubic(vin, vout):
     }
 
 
+def check_sweep(frequency, value):
+    frequency = np.asarray(frequency, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if frequency.ndim != 1 or frequency.shape != value.shape:
+        raise FitError("frequency and value must be 1-D and of equal length")
+    if frequency.size < 2:
+        raise FitError(f"sweep too short: {frequency.size} points")
+    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(value))):
+        raise FitError("sweep holds a non-finite point")
+    if frequency[0] <= 0 or np.any(np.diff(frequency) <= 0):
+        raise FitError("frequencies must be positive and rising")
+    return frequency, value
+
+
+def fall_frequency(frequency, level_db, top_db, drop_db=3.0):
+    """First fall below top_db - drop_db, interpolated in log frequency, or None."""
+    target = top_db - drop_db
+    below = np.nonzero(np.asarray(level_db) < target)[0]
+    if below.size == 0:
+        return None
+    index = int(below[0])
+    if index == 0:
+        raise FitError("sweep starts below the level")
+    low, high = math.log10(frequency[index - 1]), math.log10(frequency[index])
+    fraction = (level_db[index - 1] - target) / (level_db[index - 1] - level_db[index])
+    return float(10.0 ** (low + fraction * (high - low)))
+
+
 def fit_pole(frequency, magnitude):
     """One pole at the -3 dB frequency, interpolated in log frequency."""
-    frequency = np.asarray(frequency, dtype=float)
-    magnitude = np.asarray(magnitude, dtype=float)
-    if frequency.shape != magnitude.shape or frequency.size < 4:
-        raise FitError(f"AC sweep too short: {frequency.size} points")
-    if not (np.all(np.diff(frequency) > 0) and frequency[0] > 0):
-        raise FitError("AC sweep frequencies are not increasing and positive")
+    frequency, magnitude = check_sweep(frequency, magnitude)
     if not np.all(magnitude > 0):
         raise FitError("AC magnitude is not positive")
 
     level = 20.0 * np.log10(magnitude)
-    target = level[0] - 20.0 * math.log10(math.sqrt(2.0))
-    below = np.nonzero(level < target)[0]
-    if below.size == 0:
+    pole = fall_frequency(frequency, level, level[0], 20.0 * math.log10(math.sqrt(2.0)))
+    if pole is None:
         raise FitError("AC sweep ends before the -3 dB point")
-    index = below[0]
-    if index == 0:
-        raise FitError("AC sweep starts below the -3 dB point")
-
-    # interpolate between the bracketing points
-    low, high = math.log10(frequency[index - 1]), math.log10(frequency[index])
-    fraction = (level[index - 1] - target) / (level[index - 1] - level[index])
-    return 10.0 ** (low + fraction * (high - low))
+    return pole
 
 
 def thd_delta(model_dbc, transistor_dbc):

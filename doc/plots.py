@@ -10,6 +10,7 @@ import numpy as np
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 
+import model  # noqa: E402
 import thd_fft  # noqa: E402
 from thd_fft import RecordError  # noqa: E402
 
@@ -33,18 +34,7 @@ def engineering(value, unit):
     return f"{value / 10**exponent:.3g} {PREFIXES[exponent]}{unit}"
 
 
-def check_sweep(frequency, value):
-    frequency = np.asarray(frequency, dtype=float)
-    value = np.asarray(value, dtype=float)
-    if frequency.ndim != 1 or frequency.shape != value.shape:
-        raise ValueError("frequency and value must be 1-D and of equal length")
-    if frequency.size < 2:
-        raise ValueError(f"sweep too short: {frequency.size} points")
-    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(value))):
-        raise ValueError("sweep holds a non-finite point")
-    if frequency[0] <= 0 or np.any(np.diff(frequency) <= 0):
-        raise ValueError("frequencies must be positive and rising")
-    return frequency, value
+check_sweep = model.check_sweep
 
 
 # Records
@@ -80,25 +70,12 @@ def bandwidth(frequency, gain_db, reference=REFERENCE_HZ, drop=DROP_DB):
         raise ValueError(f"reference {reference:g} Hz lies outside the sweep")
 
     # take the gain at the reference, as the ac bench does
-    log_frequency = np.log10(frequency)
-    log_reference = math.log10(reference)
-    top = float(np.interp(log_reference, log_frequency, gain_db))
-    level = top - drop
+    top = float(np.interp(math.log10(reference), np.log10(frequency), gain_db))
 
-    # find the first fall below the level
+    # find the first fall after the reference, starting from the reference itself
     start = int(np.searchsorted(frequency, reference))
-    below = np.nonzero(gain_db[start:] < level)[0]
-    if below.size == 0:
-        return None
-    index = start + int(below[0])
-    if index == start:
-        left_x, left_y = log_reference, top
-    else:
-        left_x, left_y = log_frequency[index - 1], gain_db[index - 1]
-
-    # interpolate on a log frequency axis
-    fraction = (left_y - level) / (left_y - gain_db[index])
-    return float(10 ** (left_x + fraction * (log_frequency[index] - left_x)))
+    return model.fall_frequency(np.concatenate(([reference], frequency[start:])),
+                                np.concatenate(([top], gain_db[start:])), top, drop)
 
 
 def white_floor(frequency, density):

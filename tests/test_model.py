@@ -71,6 +71,15 @@ def test_pole_needs_the_corner():
         model.fit_pole(frequency, magnitude)
 
 
+def test_fall_found_none_or_refused():
+    frequency = np.array([1e3, 1e4, 1e5])
+    assert model.fall_frequency(frequency, np.array([20.0, 18.0, 16.0]), 20.0) == pytest.approx(
+        10 ** (4 + 1 / 2))
+    assert model.fall_frequency(frequency, np.array([20.0, 19.0, 18.0]), 20.0) is None
+    with pytest.raises(model.FitError, match="starts below"):
+        model.fall_frequency(frequency, np.array([10.0, 9.0, 8.0]), 20.0)
+
+
 # comparison
 
 def test_delta_both_orders():
