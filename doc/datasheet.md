@@ -133,7 +133,7 @@ The bias starts by itself from any supply ramp between 1 µs and 1 ms. The start
 
 ## Crossings
 
-The specification's ranges also allow fast devices in the cold and slow devices at high supply, which none of the four corners covers. `make crossings` runs the shortest bench of each block there, with the extracted core, and ten mismatch samples where a row has samples. The THD run at the crossings uses input common mode 1.0 V, the worst level at the corners.
+The specification's ranges also allow fast devices in the cold and slow devices at high supply, which none of the four corners covers. `make crossings` runs the shortest bench of each block there, with the extracted core, and ten mismatch samples for the output common mode. The reference_current row comes from the bias block alone (schematic). The THD run at the crossings uses input common mode 1.0 V, the worst level at the corners.
 
 | Crossing | Process | VDD | Temperature | Passives |
 |---|---|---|---|---|
@@ -328,6 +328,6 @@ Flipped-voltage-follower current feedback comes from low-voltage bulk CMOS at 1.
 
 **Wells tied to the sources.** Each input half sits in its own n-well tied to its source X. With the well on VDD, as in a shared-well layout, the body bench reads VSG of 1.17 V at input CM 1.0 V and 1.01 V at 1.6 V, against 0.72 V with the well on the source at every CM. The extra 0.3 to 0.45 V would push X above the headroom of M2 at the top of the CM range, and its CM dependence would move the follower's operating point over the range.
 
-**Isolated output followers.** MF1 and MF2 sit in isolated p-wells (isolbox) with the body on the source. With the body on the substrate, the body bench reads gmb/gm = 0.21 and 221 mV more VGS, which would close the output headroom at 3.0 V. The follower body fault of the sign-off run (the bodies of MF1 and MF2 moved to VSS) drops the fitted gain to 18.33 dB at slow_hot, against 19.99 dB as built at the same corner.
+**Isolated output followers.** MF1 and MF2 sit in isolated p-wells (isolbox) with the body on the source. With the body on the substrate, the body bench reads gmb/gm = 0.21 and 221 mV more VGS, which would close the output headroom at 3.0 V. The follower body fault of the sign-off run (the bodies of MF1 and MF2 moved to VSS) drops the fitted gain to 18.33 dB at slow_hot, against 19.99 dB as built at the same corner (model bench, fitted on the extracted core).
 
 **Tracking cascode bias.** The constant-gm reference holds gm near 1/RB, so currents move with 1/(β·RB²) and overdrives with 1/(β·RB). Over the four corners the sinks' overdrive moves by about 0.6 to 1.7 times its typical value (hand calculation from the mobility and rppd spread). A fixed gate on M3 and M7 would either push the sinks into triode at slow_hot or waste F's and G's headroom at slow. VBN2 and VBN3 come from replica sinks with diode-connected common-gate devices, so F follows the sink's saturation voltage: the bias bench reads F = 0.47 V at slow and 0.73 V at slow_hot (`signoff run signoff/itadeg.toml`, bias bench, schematic of the bias block with its replica loads).
