@@ -313,3 +313,13 @@ then fitted 18.47 dB at typical (`signoff sim signoff/itadeg.toml model
 --corner typical`, extracted core), against 19.98 dB as built, so the row
 model_gain (19.5 to 20.5 dB) fails. The fault sits in the output block, which
 is still a schematic, so the extracted core does not hide it.
+
+## Datasheet generator on its first runs
+
+The first `make datasheet` stopped twice in the generator, both times on its
+own reading. It required the crossing run of the bias bench to carry the
+extracted core, but that bench holds the bias block alone, so only the
+whole-circuit benches (function, cmerr, thd) are now checked for it. It then
+took the corner as the first word of a row's place, which for the offset row
+reads "typical," in "typical, sigma of 40 samples". The corner is now read up
+to the first character that cannot be in a name, with a test on that place.
