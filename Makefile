@@ -27,7 +27,7 @@ mc:
 # draw the core, check it and re-simulate it extracted
 gds: $(GDS)
 
-$(GDS): layout/itadeg_core.py
+$(GDS): layout/itadeg_core.py layout/drawing.py
 	$(PYTHON) layout/itadeg_core.py
 
 layout: $(GDS)
