@@ -34,6 +34,11 @@ noise v(outp,outn) vd dec 20 1k 1meg
 let dr_db = 20*log10(0.5/sqrt(2)/onoise_total)
 print onoise_total dr_db
 
+* wideband SNR, 1 Vpp against the output noise from 1 kHz to 500 MHz, which a sampling ADC folds in
+noise v(outp,outn) vd dec 20 1k 500meg
+let snr_db = 20*log10(0.5/sqrt(2)/onoise_total)
+print onoise_total snr_db
+
 * input-referred density from 100 Hz to 10 MHz for the datasheet
 shell rm -f noise_out.txt
 noise v(outp,outn) vd dec 20 100 10meg

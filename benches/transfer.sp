@@ -1,4 +1,4 @@
-* itadeg transfer: output conductance of the G sinks against the cascode gm
+* itadeg transfer: share of the G signal current that reaches O
 .param vdd=3.3 vcm=1.3
 
 .include itadeg_cells.inc
@@ -14,21 +14,34 @@ rsn sn INN 1k
 rl OUTP OUTN 20k
 cl OUTP OUTN 2p
 
-xdut VDD 0 INP INN OUTP OUTN EN itadeg
+* leaf blocks wired as in the top level, with the transfer's O pins through current probes
+xcore VDD 0 INP INN XP XN FP FN FP FN GP GN OP ON MID VBNF VBP VBN2 EN ENB itadeg_core
+xtransfer VDD 0 GP GN OPT ONT VCMFB VBNF VBP VBN3 ENB itadeg_transfer
+xcmfb VDD 0 OUTP OUTN VCMFB MID VBP ENB itadeg_cmfb
+xoutput VDD 0 OP ON OUTP OUTN VBN ENB itadeg_output
+xbias VDD 0 EN ENB VBN VBP VBN2 VBN3 VBNF itadeg_bias
+vsop OPT OP 0
+vson ONT ON 0
+
+* O held at AC ground, so only the G sinks, M2C and M7 divide a current injected at G
+cacp OP 0 1
+cacn ON 0 1
+igp 0 GP dc 0 ac 1
+ign 0 GN dc 0 ac 1 180
 
 .control
 * stop on a failed operating point rather than fall back to a transient one
 optran 1 1 1 0 0 0
 
 op
+let g_v = v(gp)
+let f_v = v(fp)
+print g_v f_v
 
-* signal current at G divides between M7 and the conductance of the sinks M6 and M6C
-let gds6 = @n.xdut.xtransfer.xm6p.nsg13_hv_nmos[gds]
-let gds6c = @n.xdut.xtransfer.xm6cp.nsg13_hv_nmos[gds]
-let gm7 = @n.xdut.xtransfer.xm7p.nsg13_hv_nmos[gm]
-let gds_sink_gm7 = (gds6 + gds6c)/gm7
-let g_v = v(xdut.gp)
-let f_v = v(xdut.fp)
-print gds_sink_gm7 g_v f_v
+* injected difference against the difference that leaves the transfer's O pins
+ac lin 1 1k 1k
+let copy = (i(vsop) - i(vson))/2
+let copy_loss = 1 - real(copy)
+print copy_loss
 .endc
 .end

@@ -2,29 +2,33 @@
 
 .subckt itadeg_transfer VDD VSS GP GN OP ON VCMFB VBNF VBP VBN3 ENB
 
-* fixed sinks at G, 100 uA
-* the same device and line as the F sink M4, so M6 takes exactly what M4 gives M2C
-xm6p GP VBNG VSS VSS sg13_hv_nmos w=120u l=4u ng=4
-xm6n GN VBNG VSS VSS sg13_hv_nmos w=120u l=4u ng=4
+* fixed sinks at G, 120 uA
+* two units more than the F sink M4 on the same line, so M7 keeps 20 uA of M8 at twice full scale at slow
+xm6p GP VBNG VSS VSS sg13_hv_nmos w=144u l=4u ng=6
+xm6n GN VBNG VSS VSS sg13_hv_nmos w=144u l=4u ng=6
 
 * VBNF filter, 52 kohm into the M6 gates (about 2 pF), a pole near 1.4 MHz
 * M6 shares the F sinks' line so that a mismatch between bias lines cancels at G, and the filter keeps G's coupling off that line
 xrg VBNF VBNG VSS rppd w=1u l=200u
 
 * common-mode sinks at G, 40 uA at balance
-* M8 less M5 leaves four PMOS units at G, which the replica MR in itadeg_cmfb sets here
+* M8 less M5 and the two extra M6 units leaves four units at G, which the replica MR in itadeg_cmfb sets here
 * l=4u at the density of M6 keeps both sinks' gds under 1% of gm7
 xm6cp GP VCMFB VSS VSS sg13_hv_nmos w=48u l=4u ng=4
 xm6cn GN VCMFB VSS VSS sg13_hv_nmos w=48u l=4u ng=4
 
-* common-gate devices G to O, 60 uA, same density as the VBN3 replica
-* 60u keeps gm7 well above the sinks' gds at the cold fast crossing, where the bias is lowest
-xm7p OP VBN3 GP VSS sg13_hv_nmos w=60u l=1u ng=6
-xm7n ON VBN3 GN VSS sg13_hv_nmos w=60u l=1u ng=6
+* common-gate devices G to O, 80 uA, same density as the VBN3 replica
+xm7p OP VBN3 GP VSS sg13_hv_nmos w=80u l=1u ng=8
+xm7n ON VBN3 GN VSS sg13_hv_nmos w=80u l=1u ng=8
 
-* sources into O, 60 uA (6 bias units)
-xm8p OP VBP VDD VDD sg13_hv_pmos w=120u l=2u ng=6
-xm8n ON VBP VDD VDD sg13_hv_pmos w=120u l=2u ng=6
+* sources into O, 80 uA (8 bias units)
+xm8p OP VBP VDD VDD sg13_hv_pmos w=160u l=2u ng=8
+xm8n ON VBP VDD VDD sg13_hv_pmos w=160u l=2u ng=8
+
+* differential bandwidth, two MIMs with their plates swapped so that both O nodes see the same load
+* 2 x 0.75 pF across R2 sets a pole near 5 MHz, which the CM loop does not see
+xcbwp OP ON cap_cmim w=22u l=22u
+xcbwn ON OP cap_cmim w=22u l=22u
 
 * power-down: O and G low, so the output followers stay off against their clamps
 xsop OP ENB VSS VSS sg13_hv_nmos w=1u l=0.5u
