@@ -1,44 +1,43 @@
 itadeg bias block testbench
 
-.param vdd=3.3
+.param vdd=3.3 vcm=1.3
 
-.include ../cells/itadeg_bias.spice
+.include itadeg_cells.inc
 
-* supply and enable
+* supply, then EN high, then a slow fall and rise of EN for its thresholds
 vdd VDD 0 pwl(0 0 10u {vdd})
-vload VDDL 0 {vdd}
-ven ENS 0 pwl(0 0 20u 0 20.1u {vdd})
+ven ENS 0 pwl(0 0 20u 0 20.1u {vdd} 100u {vdd} 200u 0 300u {vdd})
 ren ENS EN 1k
 
-xbias VDD 0 EN ENB VBN VBP VBN2 VBN3 VBNF itadeg_bias
+* bridge at zero input
+vp sp 0 {vcm}
+vn sn 0 {vcm}
+rsp sp INP 1k
+rsn sn INN 1k
 
-* reference current probe
+* ADC load
+rl OUTP OUTN 20k
+cl OUTP OUTN 2p
+
+* leaf blocks wired as in the top level, so the bias lines carry their real loads
+* The bias block takes its supply through its own probe.
+xcore VDD 0 INP INN XP XN FP FN FP FN GP GN OP ON MID VBNF VBP VBN2 ENI ENB itadeg_core
+xtransfer VDD 0 GP GN OP ON VCMFB VBNF VBP VBN3 ENB itadeg_transfer
+xcmfb VDD 0 OUTP OUTN VCMFB MID VBP ENB itadeg_cmfb
+xoutput VDD 0 OP ON OUTP OUTN VBN ENB itadeg_output
+xbias VDDB 0 EN ENI ENB VBN VBP VBN2 VBN3 VBNF itadeg_bias
+vbias VDD VDDB 0
+
+* reference current probe, a unit sink on VBN
 vprobe PD 0 1.5
 xprobe PD VBN 0 0 sg13_hv_nmos w=6u l=2u
 
-* gate loads of the other blocks
-xloadn 0 VBN 0 0 sg13_hv_nmos w=25u l=40u
-xloadf 0 VBNF 0 0 sg13_hv_nmos w=25u l=40u
-xloadp VDD VBP VDD VDD sg13_hv_pmos w=20u l=40u
-
-* M3 with its F node, M1 current from a VBP source
-vy Y 0 2.4
-xm3 Y VBN2 F 0 sg13_hv_nmos w=10u l=1u
-xm4 F VBNF 0 0 sg13_hv_nmos w=48u l=2u ng=8
-xm1 F VBP VDDL VDDL sg13_hv_pmos w=120u l=2u ng=6
-
-* M7 with its G node, M2C current from a VBP source
-vo O 0 1.9
-xm7 O VBN3 G 0 sg13_hv_nmos w=60u l=1u ng=6
-xm6 G VBN 0 0 sg13_hv_nmos w=72u l=2u ng=12
-xm2c G VBP VDDL VDDL sg13_hv_pmos w=120u l=2u ng=6
-
 .option method=gear
-.save v(VBN) v(VBP) v(VBN2) v(VBN3) v(F) v(G) v(ENB) v(xbias.ST) i(vdd) i(vprobe)
+.save v(VDD) v(EN) v(ENB) v(FP) v(GP) v(xbias.ST) i(vbias) i(vprobe)
 
 .control
-let tstop = 100e-6
-tran 20n $&tstop
+let tstop = 300e-6
+tran 20n $&tstop 0 200n
 
 * void the run when the transient stops early
 let tlast = vecmax(time)
@@ -49,17 +48,25 @@ end
 
 * settled figures
 meas tran iprobe avg i(vprobe) from=90u to=100u
-meas tran isupply avg i(vdd) from=90u to=100u
-meas tran vf avg v(F) from=90u to=100u
-meas tran vg avg v(G) from=90u to=100u
+meas tran isupply avg i(vbias) from=90u to=100u
+meas tran vf avg v(FP) from=90u to=100u
+meas tran vg avg v(GP) from=90u to=100u
 meas tran vinject max v(xbias.ST) from=90u to=100u
 let ibias_ua = -1e6*iprobe
-let idd_ua = -1e6*isupply
+let idd_ua = 1e6*isupply
 echo "ibias_ua = $&ibias_ua"
 echo "f_v = $&vf"
 echo "g_v = $&vg"
 echo "idd_ua = $&idd_ua"
 echo "vgs_inject_v = $&vinject"
+
+* EN thresholds, where ENB crosses half the supply on the falling and rising ramps
+let half = 0.5*v(VDD)
+let enb_rel = v(ENB) - half
+meas tran fall_v find v(EN) when enb_rel=0 rise=1 from=100u
+meas tran rise_v find v(EN) when enb_rel=0 fall=1 from=200u
+echo "en_fall_v = $&fall_v"
+echo "en_rise_v = $&rise_v"
 .endc
 
 .end

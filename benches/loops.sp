@@ -24,11 +24,11 @@ cgp OUTP 0 {cgnd}
 cgn OUTN 0 {cgnd}
 
 * leaf blocks wired as in the top level, with FPD-FP, FND-FN and VCMFB split at the breaks
-xcore VDD 0 INP INN XP XN FPC FNC FP FN GP GN OP ON MID VBNF VBP VBN2 EN ENB itadeg_core
+xcore VDD 0 INP INN XP XN FPC FNC FP FN GP GN OP ON MID VBNF VBP VBN2 ENI ENB itadeg_core
 xtransfer VDD 0 GP GN OP ON VCMFB VBNF VBP VBN3 ENB itadeg_transfer
 xcmfb VDD 0 OUTP OUTN VCMFBC MID VBP ENB itadeg_cmfb
 xoutput VDD 0 OP ON OUTP OUTN VBN ENB itadeg_output
-xbias VDD 0 EN ENB VBN VBP VBN2 VBN3 VBNF itadeg_bias
+xbias VDD 0 EN ENI ENB VBN VBP VBN2 VBN3 VBNF itadeg_bias
 
 * injection at each break, plus terminal on the probed net
 vtian_inp FP FPC dc 0 ac 0

@@ -1,6 +1,6 @@
 itadeg start-up testbench
 
-.param vdd=3.3 vcm=1.3 tramp=100u
+.param vdd=3.3 vcm=1.3 tramp=100u vd=0.02
 .param vdip=1.5
 
 * event times: settle, EN toggle, VDD dip
@@ -13,6 +13,7 @@ itadeg start-up testbench
 .csparam ttoggle={ttoggle}
 .csparam tdip={tdip}
 .csparam tend={tend}
+.csparam vd={vd}
 
 .include itadeg_cells.inc
 
@@ -24,9 +25,9 @@ ven ENS 0 pwl(0 0 {tramp} {vdd} {ttoggle} {vdd} {ttoggle+0.1u} 0 {ttoggle+20u} 0
 + {tdip} {vdd} {tdip+1u} {vdip} {tdip+21u} {vdip} {tdip+22u} {vdd})
 ren ENS EN 1k
 
-* bridge at zero input
-vp SP 0 {vcm}
-vn SN 0 {vcm}
+* bridge with a known difference through every event
+vp SP 0 {vcm+vd/2}
+vn SN 0 {vcm-vd/2}
 rsp SP INP 1k
 rsn SN INN 1k
 
@@ -93,8 +94,13 @@ let inject12 = (inject1 + inject2 + abs(inject1 - inject2))/2
 let vgs_inject_v = (inject12 + inject3 + abs(inject12 - inject3))/2
 let cm12 = (abs(cm1) + abs(cm2) + abs(abs(cm1) - abs(cm2)))/2
 let cm_dev_mv = 1e3*(cm12 + abs(cm3) + abs(cm12 - abs(cm3)))/2
-let diff12 = (abs(diff1) + abs(diff2) + abs(abs(diff1) - abs(diff2)))/2
-let diff_mv = 1e3*(diff12 + abs(diff3) + abs(diff12 - abs(diff3)))/2
+* The first settle is held against the design gain of 10 and each later one against the first,
+* so a follower loop stuck from power-up or after an event shows either way.
+let dev1 = abs(diff1 - 10*vd)
+let dev2 = abs(diff2 - diff1)
+let dev3 = abs(diff3 - diff1)
+let dev12 = (dev1 + dev2 + abs(dev1 - dev2))/2
+let diff_mv = 1e3*(dev12 + dev3 + abs(dev12 - dev3))/2
 echo "vgs_inject_v = $&vgs_inject_v"
 echo "cm_dev_mv = $&cm_dev_mv"
 echo "diff_mv = $&diff_mv"

@@ -15,11 +15,11 @@ rl OUTP OUTN 20k
 cl OUTP OUTN 2p
 
 * leaf blocks wired as in the top level, with the transfer's O pins through current probes
-xcore VDD 0 INP INN XP XN FP FN FP FN GP GN OP ON MID VBNF VBP VBN2 EN ENB itadeg_core
+xcore VDD 0 INP INN XP XN FP FN FP FN GP GN OP ON MID VBNF VBP VBN2 ENI ENB itadeg_core
 xtransfer VDD 0 GP GN OPT ONT VCMFB VBNF VBP VBN3 ENB itadeg_transfer
 xcmfb VDD 0 OUTP OUTN VCMFB MID VBP ENB itadeg_cmfb
 xoutput VDD 0 OP ON OUTP OUTN VBN ENB itadeg_output
-xbias VDD 0 EN ENB VBN VBP VBN2 VBN3 VBNF itadeg_bias
+xbias VDD 0 EN ENI ENB VBN VBP VBN2 VBN3 VBNF itadeg_bias
 vsop OPT OP 0
 vson ONT ON 0
 

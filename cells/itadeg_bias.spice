@@ -1,11 +1,26 @@
 * itadeg bias
 
-.subckt itadeg_bias VDD VSS EN ENB VBN VBP VBN2 VBN3 VBNF
+.subckt itadeg_bias VDD VSS EN ENI ENB VBN VBP VBN2 VBN3 VBNF
 
-* enable inverter
-* static gate, sized only to drive the switch gates within tens of ns
-xmi1 ENB EN VDD VDD sg13_hv_pmos w=2u l=0.5u
-xmi2 ENB EN VSS VSS sg13_hv_nmos w=1u l=0.5u
+* weak pull-down, so an open EN disables the amplifier
+xmpd EN VDD VSS VSS sg13_hv_nmos w=0.5u l=40u
+
+* Schmitt trigger on EN
+* The input devices are long, so at VIL the NMOS side passes only a fraction of a microamp at 105 C.
+* MN3 against MN1 sets the rising threshold, MP3 against MP1 the falling one.
+xmsp1 SP EN VDD VDD sg13_hv_pmos w=1u l=8u
+xmsp2 SCH EN SP VDD sg13_hv_pmos w=1u l=8u
+xmsn2 SCH EN SN VSS sg13_hv_nmos w=1u l=20u
+xmsn1 SN EN VSS VSS sg13_hv_nmos w=1u l=20u
+xmsp3 SP SCH VSS VDD sg13_hv_pmos w=1u l=8u
+xmsn3 SN SCH VDD VSS sg13_hv_nmos w=1u l=40u
+
+* enable lines
+* static gates, sized only to drive the switch gates within tens of ns
+xmb1 ENI SCH VDD VDD sg13_hv_pmos w=2u l=0.5u
+xmb2 ENI SCH VSS VSS sg13_hv_nmos w=1u l=0.5u
+xmi1 ENB ENI VDD VDD sg13_hv_pmos w=2u l=0.5u
+xmi2 ENB ENI VSS VSS sg13_hv_nmos w=1u l=0.5u
 
 * constant-gm core
 * unit device equals the 10 uA sink of every block, so VBN needs no mirror
@@ -51,7 +66,7 @@ xmd1 VBN ENB VSS VSS sg13_hv_nmos w=1u l=0.5u
 xmd2 VBN2 ENB VSS VSS sg13_hv_nmos w=1u l=0.5u
 xmd3 VBN3 ENB VSS VSS sg13_hv_nmos w=1u l=0.5u
 xmd5 VBNF ENB VSS VSS sg13_hv_nmos w=1u l=0.5u
-xmd4 VBP EN VDD VDD sg13_hv_pmos w=2u l=0.5u
+xmd4 VBP ENI VDD VDD sg13_hv_pmos w=2u l=0.5u
 
 * estimated wire loads
 cwvbn VBN VSS 50f

@@ -79,3 +79,23 @@ def test_cmerr_reads_the_distance_on_both_sides(tmp_path, vdd, expected):
     # the stand-in holds its outputs at 1 V, below 0.31 VDD at 3.3 V and above it at 3.0 V
     figures, log = run_deck("cmerr.sp", tmp_path, params={"vdd": vdd})
     assert figures["cm_err_mv"] == pytest.approx(expected, abs=0.01)
+
+
+@pytest.mark.parametrize("up, down", [(0.03, -0.01), (0.01, -0.03)])
+def test_overload_takes_the_larger_common_mode_move(tmp_path, up, down):
+    figures, log = run_deck("overload.sp", tmp_path, params={"socp": up, "socn": down})
+    assert figures["cm_over_mv"] == pytest.approx(30.0, abs=0.05)
+
+
+def test_overload_below_the_shift_reads_zero(tmp_path):
+    # at 1.2 times full scale the stand-in's common mode stays where it rests
+    figures, log = run_deck("overload.sp", tmp_path, params={"over": 1.2, "socp": 0.03})
+    assert figures["cm_over_mv"] < 0.01
+
+
+def test_noise_wideband_snr_follows_the_resistor_and_pole(tmp_path):
+    figures, log = run_deck("noise.sp", tmp_path, params={"srn": "10k", "spole": "50meg"})
+    density = 10 * math.sqrt(4 * 1.380649e-23 * 300.15 * 10e3)
+    band = 50e6 * (math.atan(500e6 / 50e6) - math.atan(1e3 / 50e6))
+    expected = 20 * math.log10(0.5 / math.sqrt(2) / (density * math.sqrt(band)))
+    assert figures["snr_db"] == pytest.approx(expected, abs=0.1)

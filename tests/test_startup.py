@@ -24,10 +24,26 @@ def test_common_mode_takes_the_largest_distance(tmp_path, order):
     assert figures["cm_dev_mv"] == pytest.approx(20.0, abs=0.05)
 
 
-@pytest.mark.parametrize("order", [(0.030, -0.002, 0.001), (0.001, 0.002, -0.030)])
-def test_differential_takes_the_largest_magnitude(tmp_path, order):
+@pytest.mark.parametrize("order, expected", [((0.030, 0.028, 0.031), 30.0), ((0.001, 0.002, -0.030), 31.0),
+                                             ((0.0, -0.012, 0.005), 12.0)])
+def test_differential_takes_the_largest_distance(tmp_path, order, expected):
+    # the first settle against ten times the input, each later one against the first
     figures, log = run(tmp_path, dd1=order[0], dd2=order[1], dd3=order[2])
-    assert figures["diff_mv"] == pytest.approx(30.0, abs=0.05)
+    assert figures["diff_mv"] == pytest.approx(expected, abs=0.05)
+
+
+def test_loop_stuck_after_an_event_fails(tmp_path):
+    # one follower stuck after the EN toggle shifts the output by 300 mV from then on
+    figures, log = run(tmp_path, dd1=0.0, dd2=0.3, dd3=0.3)
+    assert figures["diff_mv"] == pytest.approx(300.0, abs=0.05)
+    assert figures["diff_mv"] > 50
+
+
+def test_loop_stuck_from_power_up_fails(tmp_path):
+    # a gain of one half from the first settle on differs from the design gain, not from the first settle
+    figures, log = run(tmp_path, sgain=5)
+    assert figures["diff_mv"] == pytest.approx(100.0, abs=0.05)
+    assert figures["diff_mv"] > 50
 
 
 def test_reference_is_printed_for_each_event(tmp_path):
