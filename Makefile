@@ -2,10 +2,12 @@
 
 CONFIG  := signoff/itadeg.toml
 CORNER  ?= typical
-BENCHES := function ac cmrange thd noise offset supply startup powerdown loops transfer cmerr bias
+BENCHES := function ac cmrange thd noise offset supply startup powerdown enable overload headroom loops transfer cmerr bias
 CROSSING_LIST := ff_cold_high,ff_cold_low,ff_hot_low,ss_cold_high
 PYTHON  ?= python3
-GDS     := build/layout/itadeg_core.gds
+BLOCKS  := core transfer cmfb output bias
+GDS     := $(BLOCKS:%=build/layout/itadeg_%.gds)
+OUTPUT_NETLIST := build/layout/itadeg_output.extracted.spice
 
 .PHONY: sim mc layout gds crossings model datasheet check test signoff
 
@@ -24,14 +26,21 @@ mc:
 	done
 	signoff sim $(CONFIG) thd --corner slow --samples 10 --at vcm=1.0
 
-# draw the core, check it and re-simulate it extracted
-gds: $(GDS)
+# draw every block, check each and re-simulate the circuit extracted
+gds: $(GDS) $(OUTPUT_NETLIST)
 
-$(GDS): layout/itadeg_core.py layout/drawing.py
-	$(PYTHON) layout/itadeg_core.py
+build/layout/itadeg_%.gds: layout/itadeg_%.py layout/drawing.py
+	$(PYTHON) layout/itadeg_$*.py
 
-layout: $(GDS)
-	signoff run signoff/itadeg_core.toml
+# Magic can't extract the isolation boxes, so the output block has an extraction of its own
+$(OUTPUT_NETLIST): build/layout/itadeg_output.gds layout/itadeg_output_extract.py
+	$(PYTHON) layout/itadeg_output_extract.py
+
+layout: gds
+	@set -e; for block in $(BLOCKS); do \
+	  echo "== signoff run signoff/itadeg_$$block.toml"; \
+	  signoff run signoff/itadeg_$$block.toml; \
+	done
 	$(PYTHON) layout/check_rules.py $(GDS)
 	signoff sim $(CONFIG) ac --corner $(CORNER)
 
@@ -56,10 +65,10 @@ crossings:
 RUNS := build/signoff
 KLAYOUT_ENV := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-$(RUNS)/itadeg/spec/values.csv: $(GDS)
+$(RUNS)/itadeg/spec/values.csv: gds
 	signoff run $(CONFIG) || echo "signoff run ended without a pass, the datasheet marks the rows"
 
-$(RUNS)/itadeg_core/spec/values.csv: $(GDS)
+$(RUNS)/itadeg_core/spec/values.csv: gds
 	signoff run signoff/itadeg_core.toml || echo "signoff run ended without a pass, the datasheet marks the rows"
 
 $(RUNS)/crossings/spec/values.csv:
@@ -86,7 +95,7 @@ check: test signoff
 test:
 	$(PYTHON) -m pytest -p no:cacheprovider tests
 
-signoff: $(GDS)
+signoff: gds
 	@set -e; for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config; \

@@ -18,8 +18,4 @@ xmf4 OUTN VBN VSS VSS sg13_hv_nmos w=120u l=2u ng=10
 xsoutp OUTP ENB VSS VSS sg13_hv_nmos w=2u l=0.5u
 xsoutn OUTN ENB VSS VSS sg13_hv_nmos w=2u l=0.5u
 
-* estimated wire loads
-cwoutp OUTP VSS 50f
-cwoutn OUTN VSS 50f
-
 .ends itadeg_output

@@ -9,13 +9,25 @@ xm6n GN VBNG VSS VSS sg13_hv_nmos w=144u l=4u ng=6
 
 * VBNF filter, 52 kohm into the M6 gates (about 2 pF), a pole near 1.4 MHz
 * M6 shares the F sinks' line so that a mismatch between bias lines cancels at G, and the filter keeps G's coupling off that line
-xrg VBNF VBNG VSS rppd w=1u l=200u
+* eight units of 1u x 25u in series, 200 squares in all
+xrg1 VBNF rg1 VSS rppd w=1u l=25u
+xrg2 rg1 rg2 VSS rppd w=1u l=25u
+xrg3 rg2 rg3 VSS rppd w=1u l=25u
+xrg4 rg3 rg4 VSS rppd w=1u l=25u
+xrg5 rg4 rg5 VSS rppd w=1u l=25u
+xrg6 rg5 rg6 VSS rppd w=1u l=25u
+xrg7 rg6 rg7 VSS rppd w=1u l=25u
+xrg8 rg7 VBNG VSS rppd w=1u l=25u
 
 * common-mode sinks at G, 40 uA at balance
 * M8 less M5 and the two extra M6 units leaves four units at G, which the replica MR in itadeg_cmfb sets here
 * l=4u at the density of M6 keeps both sinks' gds under 1% of gm7
 xm6cp GP VCMFB VSS VSS sg13_hv_nmos w=48u l=4u ng=4
 xm6cn GN VCMFB VSS VSS sg13_hv_nmos w=48u l=4u ng=4
+
+* sink row end dummies, one M6 finger each, every terminal on VSS
+xmd1 VSS VSS VSS VSS sg13_hv_nmos w=24u l=4u ng=1
+xmd2 VSS VSS VSS VSS sg13_hv_nmos w=24u l=4u ng=1
 
 * common-gate devices G to O, 80 uA, same density as the VBN3 replica
 xm7p OP VBN3 GP VSS sg13_hv_nmos w=80u l=1u ng=8
@@ -35,10 +47,5 @@ xsop OP ENB VSS VSS sg13_hv_nmos w=1u l=0.5u
 xson ON ENB VSS VSS sg13_hv_nmos w=1u l=0.5u
 xsgp GP ENB VSS VSS sg13_hv_nmos w=1u l=0.5u
 xsgn GN ENB VSS VSS sg13_hv_nmos w=1u l=0.5u
-
-* estimated wire loads
-cwgp GP VSS 30f
-cwgn GN VSS 30f
-cwcm VCMFB VSS 20f
 
 .ends itadeg_transfer

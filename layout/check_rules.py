@@ -173,20 +173,27 @@ def check(path, cell_name=None):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("gds", help="layout file (GDS or OASIS)")
-    parser.add_argument("--cell", help="cell to check (default: the single top cell)")
+    parser.add_argument("gds", nargs="+", help="layout files (GDS or OASIS), each checked on its own")
+    parser.add_argument("--cell", help="cell to check (default: the single top cell of each file)")
     args = parser.parse_args(argv)
-    try:
-        results = check(args.gds, args.cell)
-    except InputError as err:
-        print(f"check_rules: error: {err}", file=sys.stderr)
-        print("rules: not checked")
-        return 2
-    for result in results:
-        print(result.line())
-    ok = all(r.ok for r in results)
-    print("rules: PASS" if ok else "rules: FAIL")
-    return 0 if ok else 1
+    status = 0
+    for path in args.gds:
+        if len(args.gds) > 1:
+            print(f"== {path}")
+        try:
+            results = check(path, args.cell)
+        except InputError as err:
+            print(f"check_rules: error: {err}", file=sys.stderr)
+            print("rules: not checked")
+            status = 2
+            continue
+        for result in results:
+            print(result.line())
+        ok = all(r.ok for r in results)
+        print("rules: PASS" if ok else "rules: FAIL")
+        if not ok and status == 0:
+            status = 1
+    return status
 
 
 if __name__ == "__main__":

@@ -263,3 +263,20 @@ def test_two_top_cells_need_cell_option(tmp_path):
     proc = run_script(path)
     assert proc.returncode not in (0, 1) and "needs --cell" in proc.stderr
     assert run_script(path, "--cell", "A").returncode == 0
+
+
+@pytest.mark.parametrize("order", ["good first", "bad first"])
+def test_several_files_fail_on_any(tmp_path, order):
+    good = write_gds(tmp_path, nplus(0, 0) + tie(5, 0), name="good.gds")
+    bad = write_gds(tmp_path, nplus(0, 0) + tie(25, 0), name="bad.gds")
+    files = [good, bad] if order == "good first" else [bad, good]
+    proc = run_script(*files)
+    assert proc.returncode == 1
+    assert proc.stdout.count("rules: PASS") == 1 and proc.stdout.count("rules: FAIL") == 1
+
+
+def test_several_files_with_one_missing_fail(tmp_path):
+    good = write_gds(tmp_path, nplus(0, 0) + tie(5, 0), name="good.gds")
+    proc = run_script(good, tmp_path / "nothing.gds")
+    assert proc.returncode not in (0, 1)
+    assert "no such file" in proc.stderr
