@@ -24,7 +24,7 @@ mc:
 	@for corner in typical slow fast; do \
 	  signoff sim $(CONFIG) cmerr --corner $$corner --samples 40 || exit 1; \
 	done
-	signoff sim $(CONFIG) thd --corner slow --samples 10 --at vcm=1.0
+	signoff sim $(CONFIG) thd --corner slow --samples 40 --at vcm=1.0
 
 # draw every block, check each and re-simulate the circuit extracted
 gds: $(GDS) $(OUTPUT_NETLIST)

@@ -45,10 +45,10 @@ evcmfb cvcmfb 0 xdut.VCMFB 0 1
 * replicas, one half or one device of each, as drawn in the cells
 xrmip cfp cinp cxp cxp sg13_hv_pmos w=200u l=1u ng=20
 xrmin cfn cinn cxn cxn sg13_hv_pmos w=200u l=1u ng=20
-xrm2p cxp cyp VDD VDD sg13_hv_pmos w=240u l=2u ng=24
-xrm2n cxn cyn VDD VDD sg13_hv_pmos w=240u l=2u ng=24
-xrm2cp cgp cyp VDD VDD sg13_hv_pmos w=240u l=2u ng=24
-xrm2cn cgn cyn VDD VDD sg13_hv_pmos w=240u l=2u ng=24
+xrm2p cxp cyp VDD VDD sg13_hv_pmos w=240u l=3u ng=16
+xrm2n cxn cyn VDD VDD sg13_hv_pmos w=240u l=3u ng=16
+xrm2cp cgp cyp VDD VDD sg13_hv_pmos w=240u l=3u ng=16
+xrm2cn cgn cyn VDD VDD sg13_hv_pmos w=240u l=3u ng=16
 xrm3p cyp cvbn2 cfp 0 sg13_hv_nmos w=10u l=1u
 xrm3n cyn cvbn2 cfn 0 sg13_hv_nmos w=10u l=1u
 xrm4p cfp cvbnf 0 0 sg13_hv_nmos w=120u l=4u ng=4

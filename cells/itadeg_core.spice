@@ -10,13 +10,14 @@ xmin2 FND INN XN XN sg13_hv_pmos w=200u l=1u ng=20
 xmip2 FPD INP XP XP sg13_hv_pmos w=200u l=1u ng=20
 
 * shunt devices, 80 uA at rest, so the +/-25 uA of R1 current moves them by less than a third
-* l=2u keeps the copy error of M2C small, 0.67 uA/sq gives Vov near 0.18 V
-xm2p XP YP VDD VDD sg13_hv_pmos w=240u l=2u ng=24
-xm2n XN YN VDD VDD sg13_hv_pmos w=240u l=2u ng=24
+* l=3u gives M2 and M2C 720 um2 each against the threshold mismatch whose copy error has an even part
+* 1 uA/sq gives Vov near 0.22 V, within the headroom at slow_hot, CM 1.6 V
+xm2p XP YP VDD VDD sg13_hv_pmos w=240u l=3u ng=16
+xm2n XN YN VDD VDD sg13_hv_pmos w=240u l=3u ng=16
 
 * copies of M2 into G, same size and gate
-xm2cp GP YP VDD VDD sg13_hv_pmos w=240u l=2u ng=24
-xm2cn GN YN VDD VDD sg13_hv_pmos w=240u l=2u ng=24
+xm2cp GP YP VDD VDD sg13_hv_pmos w=240u l=3u ng=16
+xm2cn GN YN VDD VDD sg13_hv_pmos w=240u l=3u ng=16
 
 * sinks at F, 100 uA (10 bias units at l=4u, 480 um2 against flicker noise into M1)
 xm4p FP VBN VSS VSS sg13_hv_nmos w=120u l=4u ng=4

@@ -33,7 +33,10 @@ EDGE_LANE = 1.5
 
 # PMOS block in one VDD well, M2 and M2C cross-coupled over two rows
 # upper row P CP | CN N, lower row N CN | CP P
-PMOS_SIZES = {"centre": (120, 2, 12), "m2": (120, 2, 12), "m5": (20, 2, 2), "sy": (2, 0.5, 1)}
+PMOS_SIZES = {"centre": (120, 3, 8), "m2": (120, 3, 8), "m5": (20, 2, 2), "sy": (2, 0.5, 1)}
+ROW = 15.0           # finger width of M2 and M2C, the height of both rows
+# The shunt columns keep the 28.86 um of the former 2 um devices, so M5, the switches and the lanes stay put.
+SHUNT_COLUMN = 28.86
 UPPER_ROW = {"centre": ("xm2cp", "xm2cn"), "m2": ("xm2p", "xm2n"), "m5": ("xm5p", "xm5n"), "sy": ("xsyp", "xsyn")}
 LOWER_ROW = {"centre": ("xm2cn", "xm2cp"), "m2": ("xm2n", "xm2p"), "m5": ("xm5n", "xm5p")}
 PMOS_NETS = {  # drain, gate
@@ -53,15 +56,15 @@ def pmos_columns():
     for column in ("centre", "m2", "m5", "sy"):
         columns[column] = x
         w, l, ng = PMOS_SIZES[column]
-        x += activ_width(l, ng) + PIECE_GAP
+        x += max(activ_width(l, ng), SHUNT_COLUMN if column in ("centre", "m2") else 0) + PIECE_GAP
     return columns
 
 
 def pmos_block(sheet):
     lower = PMOS_Y
-    tie_y = lower + 10 + TIE_GAP
+    tie_y = lower + ROW + TIE_GAP
     upper = tie_y + 1 + TIE_GAP
-    top = upper + 10
+    top = upper + ROW
     columns = pmos_columns()
     half = columns["sy"] + activ_width(0.5, 1)
     pieces = {}
@@ -103,7 +106,8 @@ def pmos_block(sheet):
                 lane(sheet, net, sign * GATE_STUB, y_track, bar[3])
                 via_at(sheet, net, sign * GATE_STUB, (bar[1] + bar[3]) / 2, "Metal2", "Metal3", WIRE, 0.36)
                 via_at(sheet, net, sign * GATE_STUB, y_track, "Metal3", "Metal4")
-            bar = gate_bar(sheet, "VBP", *pieces[(base, row["m5"][pick])].gates(), edge, side)
+            source = pieces[(base, row["m5"][pick])]
+            bar = gate_bar(sheet, "VBP", *source.gates(), source.top if base == upper else edge, side)
             via_at(sheet, "VBP", sign * VBP_LANE, (bar[1] + bar[3]) / 2, "Metal2", "Metal3", WIRE, 0.36)
             if base == upper:
                 lane(sheet, "VBP", sign * VBP_LANE, C1, bar[3])
@@ -175,6 +179,13 @@ INPUT_HALVES = [("xmip1", -63.3, "XP", "INP", "FPD"), ("xmin1", -30.4, "XN", "IN
 INPUT_TIE_Y = INPUT_Y - TIE_GAP - 1
 INP_LANE = 50.0
 FPD_LANE = 50.0
+# F pins on the side edges: FPD beside FP on the left, FND beside FN on the right
+EDGE_X = 75.5
+F_LANE = 70.0
+FD_PIN = INPUT_Y + 5.0      # FPD, on its track
+FND_PIN = INPUT_Y + 3.0
+F_PIN = INPUT_Y + 7.0       # FP and FN
+FND_RISE = 28.4
 
 
 def input_row(sheet):
@@ -207,15 +218,21 @@ def input_row(sheet):
     for k in min2.drains():
         c = min2.centre(k)
         sheet.cuts("Via1", c - 0.095, INPUT_Y + 4.05, c + 0.095, INPUT_Y + 5.95, "FND")
-    sheet.label("FND", "Metal2", 0, INPUT_Y + 5.0)
     for sign, name in ((-1, "xmip1"), (1, "xmip2")):
         halves[name].strap("FPD", halves[name].drains(), INPUT_Y + 4.0, INPUT_Y + 6.0)
         via_at(sheet, "FPD", sign * FPD_LANE, INPUT_Y + 5.0, "Metal2", "Metal4")
-    track(sheet, "FPD", INPUT_Y + 5.0, -FPD_LANE - WIRE / 2, FPD_LANE + WIRE / 2)
-    sheet.label("FPD", "Metal4", 0, INPUT_Y + 5.0)
+
+    # run FPD out to the left edge and FND, under the FPD track, to the right one
+    track(sheet, "FPD", FD_PIN, -EDGE_X, FPD_LANE + WIRE / 2)
+    sheet.label("FPD", "Metal4", -EDGE_X + 0.4, FD_PIN)
+    via_at(sheet, "FND", FND_RISE, INPUT_Y + 5.0, "Metal2", "Metal3")
+    lane(sheet, "FND", FND_RISE, FND_PIN - WIRE / 2, INPUT_Y + 5.0 + WIRE / 2)
+    via_at(sheet, "FND", FND_RISE, FND_PIN, "Metal3", "Metal4")
+    track(sheet, "FND", FND_PIN, FND_RISE - WIRE / 2, EDGE_X)
+    sheet.label("FND", "Metal4", EDGE_X - 0.4, FND_PIN)
 
     # cover the input row and the PMOS block with thick oxide
-    sheet.box("ThickGateOx", -71.2, INPUT_TIE_Y - 1.2, 71.2, PMOS_Y + 24.2)
+    sheet.box("ThickGateOx", -71.2, INPUT_TIE_Y - 1.2, 71.2, PMOS_Y + 2 * ROW + 4.2)
 
 
 # rppd array with R1 at the centre, R2P and R2N interleaved about it, a dummy at each end
@@ -364,8 +381,17 @@ def nmos_row(sheet):
     for device, net in sinks:
         c, y_track = device.centre(1), FP_TRACK if net == "FP" else FN_TRACK
         sheet.cuts("Via1", c - 0.095, y_track - 0.25, c + 0.095, y_track + 0.25, net)
-    sheet.label("FP", "Metal2", -10, FP_TRACK)
-    sheet.label("FN", "Metal2", 10, FN_TRACK)
+
+    # bring FP and FN from the ends of their tracks up the side lanes to their pins
+    for sign, net, y_track in ((-1, "FP", FP_TRACK), (1, "FN", FN_TRACK)):
+        end = sign * (f_drain - 0.05)
+        via_at(sheet, net, end, y_track, "Metal2", "Metal4")
+        track(sheet, net, y_track, min(end, sign * F_LANE) - WIRE / 2, max(end, sign * F_LANE) + WIRE / 2)
+        via_at(sheet, net, sign * F_LANE, y_track, "Metal3", "Metal4")
+        lane(sheet, net, sign * F_LANE, y_track - WIRE / 2, F_PIN + WIRE / 2)
+        via_at(sheet, net, sign * F_LANE, F_PIN, "Metal3", "Metal4")
+        track(sheet, net, F_PIN, min(sign * F_LANE, sign * EDGE_X), max(sign * F_LANE, sign * EDGE_X))
+        sheet.label(net, "Metal4", sign * (EDGE_X - 0.4), F_PIN)
 
     for sign, side in ((-1, "P"), (1, "N")):
         f_net, y_net, x_net = "F" + side, "Y" + side, "X" + side
