@@ -3,8 +3,26 @@
 .subckt itadeg_cmfb VDD VSS OUTP OUTN VCMFB MID VBP ENB
 
 * sense resistors, 100 kohm each, so the ADC load sees 10k || 100k per side
-xrs1 OUTP CMS VSS rppd w=1u l=387u
-xrs2 OUTN CMS VSS rppd w=1u l=387u
+* each a string of nine 43u units (387u in all), as the array draws them
+xrs11 OUTP rs1_1 VSS rppd w=1u l=43u
+xrs12 rs1_1 rs1_2 VSS rppd w=1u l=43u
+xrs13 rs1_2 rs1_3 VSS rppd w=1u l=43u
+xrs14 rs1_3 rs1_4 VSS rppd w=1u l=43u
+xrs15 rs1_4 rs1_5 VSS rppd w=1u l=43u
+xrs16 rs1_5 rs1_6 VSS rppd w=1u l=43u
+xrs17 rs1_6 rs1_7 VSS rppd w=1u l=43u
+xrs18 rs1_7 rs1_8 VSS rppd w=1u l=43u
+xrs19 rs1_8 CMS VSS rppd w=1u l=43u
+
+xrs21 OUTN rs2_1 VSS rppd w=1u l=43u
+xrs22 rs2_1 rs2_2 VSS rppd w=1u l=43u
+xrs23 rs2_2 rs2_3 VSS rppd w=1u l=43u
+xrs24 rs2_3 rs2_4 VSS rppd w=1u l=43u
+xrs25 rs2_4 rs2_5 VSS rppd w=1u l=43u
+xrs26 rs2_5 rs2_6 VSS rppd w=1u l=43u
+xrs27 rs2_6 rs2_7 VSS rppd w=1u l=43u
+xrs28 rs2_7 rs2_8 VSS rppd w=1u l=43u
+xrs29 rs2_8 CMS VSS rppd w=1u l=43u
 
 * bypass across the sense resistors, 0.6 pF each, four times the pair's gate load
 xcs1 OUTP CMS cap_cmim w=20u l=20u
@@ -69,10 +87,5 @@ xmr VR VR VSS VSS sg13_hv_nmos w=48u l=4u ng=4
 * loop compensation at the R2 midpoint, which carries the common mode only
 * 5.4 pF behind the R2 halves gives a zero near 5.5 MHz, below the 9 MHz crossover, and leaves O unloaded
 xcm MID VSS cap_cmim w=60u l=60u
-
-* estimated wire loads
-cwcms CMS VSS 20f
-cwref VCMREF VSS 20f
-cwvr VR VSS 20f
 
 .ends itadeg_cmfb
