@@ -109,7 +109,9 @@ class Sheet:
         self.cell.shapes(self.index(layer, 25)).insert(text)
 
     def write(self, path):
-        """Move the origin to the lower left corner and write the GDS."""
+        """Move the origin to the lower left corner and write the GDS, to the path on the command line if one is given."""
+        if len(sys.argv) > 1:
+            path = os.path.abspath(sys.argv[1])
         box = self.cell.dbbox()
         self.cell.transform(db.DTrans(db.DVector(-box.left, -box.bottom)))
         os.makedirs(os.path.dirname(path), exist_ok=True)
