@@ -75,14 +75,14 @@ xmc2 VCMFB VCMREF TAIL TAIL sg13_hv_pmos w=20u l=2u ng=2
 xmn1 DM DM VSS VSS sg13_hv_nmos w=4u l=4u
 xmn2 VCMFB DM VSS VSS sg13_hv_nmos w=4u l=4u
 
-* load resistor to the replica, 14 squares (3.6 kohm, near 1/gm of MR)
-* it doubles the gain of a plain mirror load and leaves the VCMFB pole near 11 MHz
-xrl VCMFB VR VSS rppd w=1u l=14u
+* load resistor to the replica, 9 squares (2.3 kohm, near 1/gm of MR)
+* it doubles the gain of a plain mirror load and keeps the VCMFB pole above the 9 MHz crossover
+xrl VCMFB VR VSS rppd w=1u l=9u
 
-* replica of the G balance, four PMOS units into a copy of M6C
+* replica of the G balance, six PMOS units into a copy of M6C
 * VCMFB rests at VR, so M6C carries M8 less M5 at every corner without help from the loop
-xmrp VR VBP VDD VDD sg13_hv_pmos w=80u l=2u ng=4
-xmr VR VR VSS VSS sg13_hv_nmos w=48u l=4u ng=4
+xmrp VR VBP VDD VDD sg13_hv_pmos w=120u l=2u ng=6
+xmr VR VR VSS VSS sg13_hv_nmos w=72u l=4u ng=6
 
 * loop compensation at the R2 midpoint, which carries the common mode only
 * 5.4 pF behind the R2 halves gives a zero near 5.5 MHz, below the 9 MHz crossover, and leaves O unloaded

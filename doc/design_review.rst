@@ -24,8 +24,9 @@ rows in ``signoff/itadeg.toml``. No limit was eased.
      - Every saturation margin is checked at the corner's overdrive and every
        linearity budget at the corner's current. The slow_hot corner is part of
        every run.
-     - Every row at typical, slow, fast and slow_hot. The crossing runs before
-       the corners close are still to be made.
+     - Every row at typical, slow, fast and slow_hot, and the crossing runs
+       before the corners closed (``make crossings``, table in the design
+       notes).
    * - 2
      - At the fast corner the sinks M4 and M6, sized for 0.5 V of overdrive,
        leave saturation against F and G, and M7 then passes only part of the
@@ -42,8 +43,8 @@ rows in ``signoff/itadeg.toml``. No limit was eased.
        load still draws 25 uA peaks, so THD lands near -60 dBc.
      - high
      - 200 uA per follower at typical. R2/R1 is set for the resulting A_OUT.
-     - Row ``thd`` at every corner and at CM 1.0, 1.3 and 1.6 V. The crossing
-       ff, -40 C, wcs is still to be run.
+     - Row ``thd`` at every corner and at CM 1.0, 1.3 and 1.6 V, and the
+       crossing ff, -40 C, wcs (``make crossings``).
    * - 4
      - With R1 of two units, 2 R2/R1 is a whole number, and the gain either
        misses or keeps only 0.2 dB of margin.
@@ -56,11 +57,10 @@ rows in ``signoff/itadeg.toml``. No limit was eased.
        saturation voltage of MF3 and MF4, and O peaks near the limit of M8.
      - medium
      - MF3 and MF4 run near 0.27 V of overdrive and M8 near 0.22 V at typical.
-       At DC full scale every device keeps at least 0.25 V of VDS above its
-       saturation voltage at the four corners (operating points read with
-       ngspice's ``show`` in a one-off run that is not part of CI).
-     - Rows ``thd`` and ``function`` at slow_hot. The crossing ff, 3.0 V, 105 C
-       is still to be run.
+       The own row ``headroom`` measures VDS against VDsat of every
+       signal-path device at the positive peak of full scale (finding 25).
+     - Rows ``thd`` and ``function`` at slow_hot, the crossing ff, 3.0 V,
+       105 C (``make crossings``), and the own row ``headroom``.
    * - 6
      - At slow_hot with CM 1.6 V and the positive peak, M2 carries 137 uA with
        little VSD left. Hot binds, not cold.
@@ -112,7 +112,7 @@ rows in ``signoff/itadeg.toml``. No limit was eased.
        halves, M2, M2C, M3, M4, M5, CY and the power-down switches) with R1
        and the R2 array. FPD/FP and FND/FN are separate core pins joined at
        the top level, where the loops bench breaks them.
-     - ``signoff/itadeg_core.toml`` (DRC, LVS, extraction, row ``core_gm``);
+     - ``signoff/itadeg_core.toml`` (DRC, LVS, extraction, row ``core_gain``);
        every bench of ``signoff/itadeg.toml`` on the extracted core.
    * - 12
      - With 2 pF from each output to VSS the output CM loop kept 43 to 46
@@ -202,4 +202,105 @@ rows in ``signoff/itadeg.toml``. No limit was eased.
        by less, and M7 at twice the width (60u), so G follows the signal
        current less.
      - Own rows ``thd_mismatch`` (-60 dBc) and ``thd_mismatch_stretch``
-       (-70 dBc) over 10 samples at slow, CM 1.0 V.
+       (-70 dBc) at slow, CM 1.0 V, now over 40 samples (finding 27).
+   * - 22
+     - At VDD 3.6 V, EN driven to 2.7 V left the amplifier off while it drew
+       72 uA, and EN at 3.0 V at fast left it half biased, because EN drove
+       PMOS switch gates directly. A floating EN was undefined.
+     - high
+     - EN goes through a Schmitt trigger on VDD with long input devices and a
+       0.5u/40u pull-down, and two inverters give ENI and ENB, which drive
+       every switch. The thresholds sit near 1.0 to 1.3 V falling and 1.7 to
+       2.1 V rising over the corners and supplies.
+     - ``enable`` bench at VDD 3.0 and 3.6 V, own rows ``enable_vih_gain``,
+       ``enable_vih_supply``, ``enable_vih_cm``, ``enable_vil_supply``,
+       ``enable_vil_output``, ``enable_open_supply`` and
+       ``enable_open_output``; ``bias`` bench, rows
+       ``enable_threshold_rise`` (at most 2.4 V) and
+       ``enable_threshold_fall`` (at least 0.8 V).
+   * - 23
+     - The bandwidth was 25 to 28 MHz against a 2 MHz row, and a sampling ADC
+       folds in the whole band: 959 uV rms to 500 MHz, so 51.3 dB for 1 Vpp.
+     - medium
+     - Two 22u x 22u MIMs across OP and ON, with their plates swapped, set a
+       differential pole that the CM loop does not see, so the bandwidth
+       sits near two times the row at slow and near three times at fast.
+     - Own row ``snr_wideband`` (at least 56 dB from 1 kHz to 500 MHz) at
+       every corner; rows ``bandwidth``, ``stability_cm`` and
+       ``cm_loop_grounded``.
+   * - 24
+     - ``startup_diff`` read a symmetric circuit at zero input, so it could
+       not fail.
+     - medium
+     - The start-up bench holds 20 mV at the input through every event. The
+       first settle is held against ten times the input and each later one
+       against the first.
+     - Own row ``startup_diff``; ``tests/test_startup.py`` with a stand-in
+       whose one side sticks after the EN toggle, and one whose gain is off
+       from power-up, both of which fail the figure.
+   * - 25
+     - Figures that did not come from what they named: the follower gain with
+       body effect taken at VSB = 0, the bias bench loaded by the first
+       circuit's replicas, this table's notes on the crossings and a row
+       ``core_gm`` that does not exist, an unmeasured headroom claim, and
+       about 85 fF at Y that the extraction counts beside the models.
+     - medium
+     - The body bench simulates both followers into the load at their own
+       VSB. The bias bench wires the other four blocks to the bias lines.
+       Entries 1, 3, 5 and 11 are corrected. The headroom is a row, read
+       from replica devices held at the circuit's node voltages so that it
+       works on extracted netlists. The double count at Y stays, and the
+       design notes say that the extracted loop figures carry it.
+     - ``body`` and ``bias`` benches; own row ``headroom`` (at least 0.1 V
+       at every corner, CM 1.0 and 1.6 V, positive peak of full scale);
+       ``tests/test_headroom.py``.
+   * - 26
+     - The loop break FPD-FP and FND-FN was an ideal top-level wire between
+       pins about 50 um apart inside the core.
+     - medium
+     - FPD and FP leave the core on its left edge 2 um apart, FND and FN on
+       its right edge 4 um apart, so the top level's join is a strap of a
+       few microns. Its length and capacitance are in the design notes.
+     - Loops rows on the extracted core; the assembled macro will extract
+       the strap.
+   * - 27
+     - One of 20 mismatch samples at slow, CM 1.0 V read -69.81 dBc against
+       the -70 dBc stretch, from threshold mismatch between M2 and M2C.
+     - low
+     - M2 and M2C at 240u/3u (720 um2 each, 1.5 times the former area) at
+       the same width. No source degeneration (entry 31).
+     - Own rows ``thd_mismatch`` and ``thd_mismatch_stretch`` on 40 samples
+       at slow, CM 1.0 V.
+   * - 28
+     - At 1.5 to 2 times full scale M2C delivered more than the G sinks took,
+       M7 cut off, and the output CM sat far below its rest value.
+     - low
+     - The G sinks carry 160 uA (M6 of ten units, M6C of six), and M8 80 uA,
+       so M7 keeps about 15 uA at twice full scale at slow.
+     - ``overload`` bench, own row ``overload_cm`` (at most 50 mV from rest
+       with twice full scale held, each sign, every corner).
+   * - 29
+     - Two layout runs at once raced on a fixed file name in the shared
+       temporary folder.
+     - medium
+     - Each layout script gets a temporary folder of its own run under
+       build/ before it loads the PCells (``layout/drawing.py``).
+     - ``tests/test_layout_scripts.py`` draws two blocks at once, and the
+       same block twice at once.
+   * - 31
+     - Source degeneration of M2 and M2C does not fit the headroom at
+       slow_hot, CM 1.6 V, and would take 10 dB from the follower loop gain.
+     - high
+     - No degeneration. The copy's threshold mismatch is cut with area
+       (entry 27), and no resistance sits in M2's path.
+     - Own row ``headroom``; rows ``cm_range`` and ``thd`` at CM 1.6 V at
+       slow_hot.
+   * - 35
+     - A Schmitt input NMOS at minimum length draws several microamps at VIL
+       and 105 C.
+     - medium
+     - The Schmitt trigger's input devices are 1u/20u (NMOS) and 1u/8u
+       (PMOS), with 1u/40u and 1u/8u feedback devices, which keeps the
+       supply at VIL near 0.2 uA at fast.
+     - Own row ``enable_vil_supply`` (at most 1 uA at VIL, VDD 3.0 and
+       3.6 V, every corner).

@@ -245,7 +245,7 @@ def cm_capacitor(sheet):
 PMOS_Y = 100.0
 SWITCH_X, TAIL_X, REPLICA_X = 75.5, 79.0, 85.56
 ENB_TRACK = 96.5
-VR_LANE = 98.6
+VR_LANE = 103.4
 TAIL_LANE = 81.53
 
 # sense pair in its own well on TAIL, halves A B B A (A on CMS, B on VCMREF), drains of B inside
@@ -261,17 +261,17 @@ DM_LANE = 84.0
 NMOS_Y = 61.0
 MIRROR_X = (81.5, 87.68)
 SINK_X = 98.0
-LOAD_X = 118.5
-LOAD_L = 14.0
+LOAD_X = 127.3
+LOAD_L = 9.0
 VCMFB_TRACK = 70.0
 VR_TRACK = 76.0
-NMOS_TIE = (81.2, 116.1)
+NMOS_TIE = (81.2, 124.9)
 
 
 def pmos_row(sheet):
     switch = Mos(sheet, "pmosHV", 10, 0.5, 1, SWITCH_X, PMOS_Y)
     tail = Mos(sheet, "pmosHV", 40, 2, 2, TAIL_X, PMOS_Y)
-    replica = Mos(sheet, "pmosHV", 80, 2, 4, REPLICA_X, PMOS_Y)
+    replica = Mos(sheet, "pmosHV", 120, 2, 6, REPLICA_X, PMOS_Y)
 
     # take the sources up to the tie under the VDD strap, and join the lower tie to it at the right
     switch.strips("DTOP", "VDD")
@@ -368,7 +368,7 @@ def nmos_row(sheet, vcmfb_lane):
     tie = BAND_Y + 0.5
     load1 = Mos(sheet, "nmosHV", 4, 4, 1, MIRROR_X[0], NMOS_Y)
     load2 = Mos(sheet, "nmosHV", 4, 4, 1, MIRROR_X[1], NMOS_Y)
-    sink = Mos(sheet, "nmosHV", 48, 4, 4, SINK_X, NMOS_Y)
+    sink = Mos(sheet, "nmosHV", 72, 4, 6, SINK_X, NMOS_Y)
 
     # place the mirror load side by side, sources outside, one DM bar with the diode drain on it
     load1.strips("VSS", "DM")
