@@ -65,11 +65,11 @@ crossings:
 RUNS := build/signoff
 KLAYOUT_ENV := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-$(RUNS)/itadeg/spec/values.csv: gds
+$(RUNS)/itadeg/spec/values.csv: $(GDS) $(OUTPUT_NETLIST)
 	signoff run $(CONFIG) || echo "signoff run ended without a pass, the datasheet marks the rows"
 
-$(RUNS)/itadeg_core/spec/values.csv: gds
-	signoff run signoff/itadeg_core.toml || echo "signoff run ended without a pass, the datasheet marks the rows"
+$(RUNS)/itadeg_%/spec/values.csv: $(GDS) $(OUTPUT_NETLIST)
+	signoff run signoff/itadeg_$*.toml || echo "signoff run ended without a pass, the datasheet marks the rows"
 
 $(RUNS)/crossings/spec/values.csv:
 	$(MAKE) crossings
@@ -80,13 +80,13 @@ $(RUNS)/itadeg.sim.blocks/spec/blocks/typical/run.log:
 $(RUNS)/itadeg.sim.body/spec/body/typical/run.log:
 	signoff sim $(CONFIG) body --corner typical
 
-datasheet: $(RUNS)/itadeg/spec/values.csv $(RUNS)/itadeg_core/spec/values.csv $(RUNS)/crossings/spec/values.csv \
+datasheet: $(RUNS)/itadeg/spec/values.csv $(BLOCKS:%=$(RUNS)/itadeg_%/spec/values.csv) $(RUNS)/crossings/spec/values.csv \
            $(RUNS)/itadeg.sim.blocks/spec/blocks/typical/run.log $(RUNS)/itadeg.sim.body/spec/body/typical/run.log
 	mkdir -p build/datasheet
 	$(PYTHON) model/thd_sweep.py $(RUNS)/itadeg/spec/model/typical/model_fit.txt --corner typical \
 	  --csv build/datasheet/model_thd_amplitude.csv --png doc/model_thd_amplitude.png
 	$(PYTHON) doc/plots.py --runs $(RUNS)/itadeg/spec --corner typical --netlist extracted
-	$(KLAYOUT_ENV) klayout -zz -r layout/plot_core.py
+	$(KLAYOUT_ENV) klayout -zz -r layout/plot_blocks.py
 	$(PYTHON) doc/datasheet.py
 
 # the test command: own tests, then sign-off on every configuration

@@ -39,6 +39,11 @@ noise v(outp,outn) vd dec 20 1k 500meg
 let snr_db = 20*log10(0.5/sqrt(2)/onoise_total)
 print onoise_total snr_db
 
+* input-referred noise from 0.1 to 10 Hz, where a bridge signal sits
+noise v(outp,outn) vd dec 20 0.1 10
+let vn_lf_uv = inoise_total*1e6
+print vn_lf_uv
+
 * input-referred density from 100 Hz to 10 MHz for the datasheet
 shell rm -f noise_out.txt
 noise v(outp,outn) vd dec 20 100 10meg

@@ -17,7 +17,6 @@ import model  # noqa: E402
 
 RUNS = os.path.join(ROOT, "build", "signoff")
 CONFIG = "signoff/itadeg.toml"
-CORE_CONFIG = "signoff/itadeg_core.toml"
 CROSSING_CONFIG = "benches/crossings.toml"
 TEMPLATE = os.path.join(ROOT, "doc", "datasheet.in.md")
 OUTPUT = os.path.join(ROOT, "doc", "datasheet.md")
@@ -26,9 +25,10 @@ BLOCKS_LOG = os.path.join(RUNS, "itadeg.sim.blocks", "spec", "blocks", "typical"
 BLOCKS_COMMAND = "signoff sim signoff/itadeg.toml blocks --corner typical --schematic"
 BODY_LOG = os.path.join(RUNS, "itadeg.sim.body", "spec", "body", "typical", "run.log")
 BODY_FIGURES = ["vsg_tied_v", "vsg_well_cm_low_v", "vsg_well_cm_high_v", "vsg_tied_cm_low_v",
-                "vsg_tied_cm_high_v", "vgs_iso_v", "vgs_sub_v", "gmb_gm_sub"]
+                "vsg_tied_cm_high_v", "vgs_iso_v", "vgs_sub_v", "gmb_gm_sub", "a_iso", "a_sub", "a_sub_db"]
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
-EXTRACTED_MARK = "itadeg_core, extracted by Magic"
+BLOCKS = ["itadeg_core", "itadeg_transfer", "itadeg_cmfb", "itadeg_output", "itadeg_bias"]
+BLOCK_CONFIGS = [f"signoff/{block}.toml" for block in BLOCKS]
 
 
 class DatasheetError(RuntimeError):
@@ -169,18 +169,55 @@ def command_for(config, bench, where, samples=None):
 # source of a bench's figures
 
 def netlist_tag(run_folder, bench):
+    """'extracted' when every leaf block of every run came from its layout, 'schematic' when none did."""
     decks = glob.glob(os.path.join(run_folder, bench, "*", "cells.spice"))
     if not decks:
         raise DatasheetError(f"no run of bench {bench} under {os.path.relpath(run_folder, ROOT)}")
-    extracted = []
+    drawn = set()
     for deck in decks:
         with open(deck) as handle:
-            extracted.append(EXTRACTED_MARK in handle.read())
-    if all(extracted):
-        return "extracted core"
-    if not any(extracted):
+            headers = [line for line in handle if line.startswith("* itadeg_")]
+        found = {line.split()[1].rstrip(","): "extracted" in line for line in headers}
+        missing = [block for block in BLOCKS if block not in found]
+        if missing:
+            raise DatasheetError(f"{os.path.relpath(deck, ROOT)} holds no {', '.join(missing)}")
+        drawn.add(tuple(found[block] for block in BLOCKS))
+    if len(drawn) > 1:
+        raise DatasheetError(f"bench {bench} ran with different blocks drawn at different corners")
+    flags = drawn.pop()
+    if all(flags):
+        return "extracted"
+    if not any(flags):
         return "schematic"
-    raise DatasheetError(f"bench {bench} ran with the core both drawn and not")
+    return "extracted " + ", ".join(block for block, flag in zip(BLOCKS, flags) if flag)
+
+
+def block_areas():
+    """Each drawn block's size from its GDS and its area from its own sign-off run."""
+    import klayout.db as db
+
+    lines = ["| Block | Width (µm) | Height (µm) | Area (µm²) | Configuration |", "|---|---|---|---|---|"]
+    total = 0.0
+    for block, config in zip(BLOCKS, BLOCK_CONFIGS):
+        report = os.path.join(RUNS, block, "report.json")
+        if not os.path.isfile(report):
+            raise DatasheetError(f"{os.path.relpath(report, ROOT)}: no such file, run `signoff run {config}` first")
+        with open(report) as handle:
+            figures = json.load(handle).get("figures", {})
+        entry = figures.get(f"{block}.area_um2")
+        area = entry.get("value") if isinstance(entry, dict) else entry
+        if not isinstance(area, (int, float)) or area <= 0:
+            raise DatasheetError(f"{os.path.relpath(report, ROOT)}: no area for {block}")
+        gds = os.path.join(ROOT, "build", "layout", f"{block}.gds")
+        if not os.path.isfile(gds):
+            raise DatasheetError(f"{os.path.relpath(gds, ROOT)}: no such file, run make gds first")
+        layout = db.Layout()
+        layout.read(gds)
+        box = layout.cell(block).dbbox()
+        lines.append(f"| {block} | {box.width():.1f} | {box.height():.1f} | {area:.0f} | `{config}` |")
+        total += area
+    lines.append(f"| total of the blocks | | | {total:.0f} | |")
+    return "\n".join(lines)
 
 
 # tables
@@ -196,7 +233,7 @@ def results_table(config, rows, values, corners, run_folder, stretch):
         entry = summary["entry"]
         source = netlist_tag(run_folder, bench)
         if bench == "model":
-            source = f"model, fitted on the {source}"
+            source = f"model, fitted on the {source} circuit"
         command = command_for(config, bench, entry["where"], row.get("samples"))
         status = "met" if summary["met"] else ("above target" if stretch else "**unmet**")
         unit = f" {entry['unit']}" if entry["unit"] else ""
@@ -273,21 +310,6 @@ def sweep_table(path):
     return "\n".join(lines)
 
 
-def fault_figure(report_path, fault):
-    if not os.path.isfile(report_path):
-        raise DatasheetError(f"{os.path.relpath(report_path, ROOT)}: no such file")
-    with open(report_path) as handle:
-        report = json.load(handle)
-    items = report.get("checks", {}).get("faults", {}).get("items", [])
-    for item in items:
-        if item.get("name") == fault:
-            match = re.search(r"caught by spec:(\w+): (-?[\d.]+(?:e[-+]?\d+)?) (\S+).* at (\w+)", item["text"])
-            if not match:
-                raise DatasheetError(f"fault {fault}: cannot read {item['text']!r}")
-            return float(match.group(2)), match.group(3), match.group(4)
-    raise DatasheetError(f"fault {fault} is not in {os.path.relpath(report_path, ROOT)}")
-
-
 # assembly
 
 def fill(template, parts):
@@ -322,9 +344,12 @@ def build():
     values = read_values(values_path)
     values_source = os.path.relpath(values_path, ROOT)
 
-    core = load_config(CORE_CONFIG)
-    core_folder = os.path.join(RUNS, "itadeg_core", "spec")
-    core_values = read_values(os.path.join(core_folder, "values.csv"))
+    block_rows = []
+    for block, block_config in zip(BLOCKS, BLOCK_CONFIGS):
+        spec = load_config(block_config)["spec"]
+        folder = os.path.join(RUNS, block, "spec")
+        block_rows.append(results_table(block_config, spec, read_values(os.path.join(folder, "values.csv")),
+                                        corners, folder, False))
 
     crossing = load_config(CROSSING_CONFIG)
     crossings = [corner["name"] for corner in crossing["corner"] if corner["name"] not in corners]
@@ -332,11 +357,12 @@ def build():
     for folder, bench in (("crossings", "function"), ("crossings_cmerr", "cmerr"), ("crossings_thd", "thd")):
         spec = os.path.join(RUNS, folder, "spec")
         crossing_values += read_values(os.path.join(spec, "values.csv"))
-        if netlist_tag(spec, bench) != "extracted core":
-            raise DatasheetError(f"the crossing run of {bench} did not use the extracted core")
+        if netlist_tag(spec, bench) != "extracted":
+            raise DatasheetError(f"the crossing run of {bench} did not use the extracted blocks")
 
-    models, fits = model_table(run_folder, corners)
-    startup_rows = [row for row in config["spec"] if row["figure"].split(".")[0] in ("startup", "powerdown")]
+    models = model_table(run_folder, corners)[0]
+    startup_rows = [row for row in config["spec"]
+                    if row["figure"].split(".")[0] in ("startup", "powerdown", "enable", "overload")]
 
     # figures quoted in the text
     frequency, density = plots.read_noise(os.path.join(run_folder, "noise", "typical", "noise_out.txt"))
@@ -348,16 +374,21 @@ def build():
             for corner in corners}
     fold_low = min(fold, key=fold.get)
     fold_high = max(fold, key=fold.get)
-    gain_loss, gain_unit, gain_corner = fault_figure(
-        os.path.join(RUNS, "itadeg", "report.json"), "follower_body_on_substrate")
+    low_band = {corner: read_figures(os.path.join(run_folder, "noise", corner, "run.log"), ["vn_lf_uv"])["vn_lf_uv"]
+                for corner in corners}
+    low_band_worst = max(low_band, key=low_band.get)
 
     parts = {
         "results": generated(results_table(CONFIG, config["spec"], values, corners, run_folder, False),
                              f"{values_source} after `signoff run {CONFIG}`"),
         "stretch": generated(results_table(CONFIG, config["spec"], values, corners, run_folder, True),
                              values_source),
-        "core": generated(results_table(CORE_CONFIG, core["spec"], core_values, corners, core_folder, False),
-                          f"build/signoff/itadeg_core/spec/values.csv after `signoff run {CORE_CONFIG}`"),
+        "block_rows": generated("\n\n".join(block_rows), "build/signoff/itadeg_BLOCK/spec/values.csv after "
+                                "`signoff run signoff/itadeg_BLOCK.toml` for each block"),
+        "areas": generated(block_areas(), "the block GDS files and build/signoff/itadeg_BLOCK/report.json"),
+        "low_band_typical_uv": f"{low_band['typical']:.1f}",
+        "low_band_worst_uv": f"{low_band[low_band_worst]:.1f}",
+        "low_band_worst_corner": low_band_worst,
         "model": generated(models, "the model bench's runs of the sign-off"),
         "sweep": generated(sweep_table(SWEEP), "build/datasheet/model_thd_amplitude.csv from model/thd_sweep.py"),
         "blocks": generated(handcalc.tables(BLOCKS_LOG), f"`{BLOCKS_COMMAND}` and doc/handcalc.py"),
@@ -367,9 +398,9 @@ def build():
                              values_source),
         "flicker_khz": f"{flicker / 1e3:.0f}",
         "white_nv": f"{min(density) * 1e9:.1f}",
-        "body_gain_db": f"{gain_loss:.2f}",
-        "body_corner": gain_corner,
-        "built_gain_db": f"{20 * math.log10(fits[gain_corner]['GAIN']):.2f}",
+        "follower_iso": f"{body['a_iso']:.3f}",
+        "follower_sub": f"{body['a_sub']:.3f}",
+        "follower_sub_db": f"{body['a_sub_db']:.2f}",
         "tied_vsg": f"{body['vsg_tied_v']:.2f}",
         "well_vsg_low": f"{body['vsg_well_cm_low_v']:.2f}",
         "well_vsg_high": f"{body['vsg_well_cm_high_v']:.2f}",
@@ -380,8 +411,6 @@ def build():
         "fold_high_v": f"{fold[fold_high]:.2f}",
         "fold_high_corner": fold_high,
     }
-    if gain_unit != "dB":
-        raise DatasheetError(f"fault figure in {gain_unit}, expected dB")
 
     with open(TEMPLATE) as handle:
         template = handle.read()

@@ -247,7 +247,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Draw the datasheet plots from the bench records.")
     parser.add_argument("--corner", default="typical", help="corner of the runs, named in the titles")
     parser.add_argument("--netlist", choices=["schematic", "extracted"],
-                        help="whether the core was simulated as schematic or extracted, named in the titles")
+                        help="whether the blocks were simulated as schematics or extracted, named in the titles")
     parser.add_argument("--runs", help="folder holding BENCH/CORNER run folders, such as build/signoff/itadeg/spec "
                                        "after a sign-off run (default: the folders that signoff sim leaves)")
     parser.add_argument("--ac", help="gain record (default: ac_out.txt of the ac run)")
@@ -256,7 +256,7 @@ def main(argv=None):
     parser.add_argument("--out", default=os.path.join(ROOT, "doc"), help="folder for the PNG files")
     options = parser.parse_args(argv)
 
-    words = {"schematic": "schematic", "extracted": "extracted core"}
+    words = {"schematic": "schematic", "extracted": "extracted"}
     context = ", ".join(filter(None, [options.corner, words.get(options.netlist)]))
     ac = options.ac or run_record(options.runs, "ac", options.corner, "ac_out.txt")
     noise = options.noise or run_record(options.runs, "noise", options.corner, "noise_out.txt")

@@ -99,3 +99,10 @@ def test_noise_wideband_snr_follows_the_resistor_and_pole(tmp_path):
     band = 50e6 * (math.atan(500e6 / 50e6) - math.atan(1e3 / 50e6))
     expected = 20 * math.log10(0.5 / math.sqrt(2) / (density * math.sqrt(band)))
     assert figures["snr_db"] == pytest.approx(expected, abs=0.1)
+
+
+def test_noise_low_frequency_band_reads_the_resistor(tmp_path):
+    # a white resistor over 0.1 to 10 Hz gives its density times the root of 9.9 Hz, input-referred
+    figures, log = run_deck("noise.sp", tmp_path, params={"srn": "10k", "spole": "50meg"})
+    expected = math.sqrt(4 * 1.380649e-23 * 300.15 * 10e3 * 9.9) * 1e6
+    assert figures["vn_lf_uv"] == pytest.approx(expected, rel=0.02)

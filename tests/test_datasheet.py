@@ -1,6 +1,5 @@
 """Datasheet generator tests"""
 
-import json
 import os
 import sys
 
@@ -98,14 +97,46 @@ def test_figures_read_and_missing(tmp_path):
         datasheet.read_figures(str(log), ["f_v", "g_v"])
 
 
-def test_fault_figure(tmp_path):
-    report = tmp_path / "report.json"
-    text = "caught by spec:model_gain: 18.46918 dB (at least 19.5, at most 20.5) at typical"
-    report.write_text(json.dumps({"checks": {"faults": {"items": [
-        {"name": "follower_body_on_substrate", "status": "pass", "text": text}]}}}))
-    assert datasheet.fault_figure(str(report), "follower_body_on_substrate") == (18.46918, "dB", "typical")
-    with pytest.raises(datasheet.DatasheetError, match="not in"):
-        datasheet.fault_figure(str(report), "another_fault")
+def write_cells(folder, corner, extracted):
+    run = folder / "gain" / corner
+    run.mkdir(parents=True)
+    lines = [f"* {block}, extracted by Magic" if block in extracted else f"* {block}"
+             for block in datasheet.BLOCKS]
+    (run / "cells.spice").write_text("\n".join(lines) + "\n.subckt x\n.ends\n")
+
+
+def test_netlist_tag_reads_every_block(tmp_path):
+    write_cells(tmp_path, "typical", datasheet.BLOCKS)
+    write_cells(tmp_path, "slow", datasheet.BLOCKS)
+    assert datasheet.netlist_tag(str(tmp_path), "gain") == "extracted"
+
+
+def test_netlist_tag_names_a_partial_extraction(tmp_path):
+    write_cells(tmp_path, "typical", ["itadeg_core", "itadeg_output"])
+    assert datasheet.netlist_tag(str(tmp_path), "gain") == "extracted itadeg_core, itadeg_output"
+
+
+def test_netlist_tag_reads_schematics(tmp_path):
+    write_cells(tmp_path, "typical", [])
+    assert datasheet.netlist_tag(str(tmp_path), "gain") == "schematic"
+
+
+@pytest.mark.parametrize("order", [("typical", "slow"), ("slow", "typical")])
+def test_netlist_tag_refuses_mixed_corners(tmp_path, order):
+    write_cells(tmp_path, order[0], datasheet.BLOCKS)
+    write_cells(tmp_path, order[1], ["itadeg_core"])
+    with pytest.raises(datasheet.DatasheetError, match="different blocks"):
+        datasheet.netlist_tag(str(tmp_path), "gain")
+
+
+def test_netlist_tag_refuses_a_missing_block(tmp_path):
+    run = tmp_path / "gain" / "typical"
+    run.mkdir(parents=True)
+    (run / "cells.spice").write_text("* itadeg_core, extracted by Magic\n")
+    with pytest.raises(datasheet.DatasheetError, match="holds no itadeg_transfer"):
+        datasheet.netlist_tag(str(tmp_path), "gain")
+    with pytest.raises(datasheet.DatasheetError, match="no run"):
+        datasheet.netlist_tag(str(tmp_path), "noise")
 
 
 # template

@@ -158,7 +158,7 @@ def test_plot_gain(tmp_path):
 
 
 def test_plot_noise(tmp_path):
-    found = plots.plot_noise(*flicker(30e3), tmp_path / "noise.png", "typical, extracted core")
+    found = plots.plot_noise(*flicker(30e3), tmp_path / "noise.png", "typical, extracted")
     assert found == pytest.approx(30e3, rel=0.03)
     check_png(tmp_path / "noise.png")
 

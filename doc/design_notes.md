@@ -323,3 +323,105 @@ whole-circuit benches (function, cmerr, thd) are now checked for it. It then
 took the corner as the first word of a row's place, which for the offset row
 reads "typical," in "typical, sigma of 40 samples". The corner is now read up
 to the first character that cannot be in a name, with a test on that place.
+
+## Enable pin at logic levels
+
+EN drove the gates of PMOS power-down switches directly, so any level below
+VDD half-opened them: at VDD 3.6 V and EN at 2.7 V the reference was off while
+the circuit drew 72 uA. EN now passes a pull-down (0.5u/40u, gate on VDD) and a
+Schmitt trigger on VDD, and two static inverters give ENI and ENB, which drive
+every switch. The trigger's devices are long (input NMOS 1u/20u, input PMOS
+1u/8u, feedback NMOS 1u/40u and PMOS 1u/8u), which sets the thresholds by
+ratio and limits the current at VIL. Run on the bias block alone with a slow
+EN ramp (scratch deck, schematic), the thresholds were 1.03 to 1.27 V falling
+and 1.72 to 2.07 V rising over every corner and both supply ends, and the block
+drew 0.20 uA at EN = 0.8 V at fast, 3.6 V. The whole circuit reads 0.22 uA
+there (`signoff sim signoff/itadeg.toml enable --corner fast --at vdd=3.6`,
+extracted core).
+
+## Bandwidth and wideband noise
+
+The bandwidth was 25 to 28 MHz against a 2 MHz row, so a sampling ADC folded in
+959 uV rms of output noise. Two 22u x 22u MIMs across OP and ON, plates
+swapped, now set a differential pole that the CM loop does not see. With the
+transfer block as a schematic, `signoff sim signoff/itadeg.toml ac` read 4.68
+MHz at typical, 3.96 MHz at slow and 5.59 MHz at fast, and `noise` read a
+wideband SNR of 58.7 dB at typical and 57.3 dB at slow_hot and fast (extracted
+core). The longer M2 and M2C of the THD entry below then lowered the follower
+pole, which brought slow to 3.65 MHz with an SNR of 60.8 dB there (extracted
+core and transfer).
+
+## Output common mode under overload
+
+Held at twice full scale, the output CM moved 11.3 mV at slow but 69 mV at 2.3
+times and 143 mV at 2.6 times (`signoff sim signoff/itadeg.toml overload
+--corner slow --at over=2.3`, schematic), so M7 was at the edge of cut-off:
+M2C carried 61 uA plus 46 uA of R1 current against 106 uA of sinks.
+
+- Attempt 1: M6 at twelve units, two more than M4 on the same line, and M8 at
+  eight. Overload read 0.6 mV at slow, but the output CM at rest moved to 10.5
+  mV at typical and 17.5 mV at fast (`cmerr`, schematic). The two extra
+  NMOS units at 4 um do not equal the two extra PMOS units of M8, so the CM
+  loop corrected a systematic imbalance.
+- Attempt 2: M6 back at ten units, M6C and its replica MR at six, so the
+  replica again sets exactly what the balance at G needs. The CM at rest read
+  0.9, 2.4 and 1.6 mV at typical, slow and fast, but the CM loop margin with
+  4 pF from each output to VSS fell to 66.3 degrees at fast, because M6C and
+  MR at 1.5 times the width raised the loop gain.
+- Attempt 3: as 2, with the load resistor RL cut from 14 to 9 squares. The
+  margin read 79.2, 82.4 and 83.4 degrees at fast, typical and slow with 4 pF,
+  and the worst of 40 CM samples at slow 12.5 mV (schematic). This is the
+  design.
+
+## Copy mismatch and THD
+
+Entry 27 of the review found one of 20 samples at -69.81 dBc at slow, CM 1.0 V.
+The even-order copy error from a threshold mismatch between M2 and M2C grows
+with dVT times the square root of W/L, so area helps only with the same W/L or
+a longer device. 360u/3u (2.25 times the area, same W/L) halved the follower
+loop's crossover to 10.7 MHz and cut the bandwidth to 4.08 MHz at typical.
+240u/3u (1.5 times the area) keeps the crossover at 12.9 MHz and the bandwidth
+at 4.30 MHz, and costs 0.05 V of M2's headroom at slow_hot, CM 1.6 V (0.34 V
+left above VDsat). Over 20 samples with the same seeds at slow, CM 1.0 V
+(`signoff sim signoff/itadeg.toml thd --corner slow --at vcm=1.0 --samples 20
+--schematic`), the worst sample moved from -72.51 dBc with 240u/2u to -73.32
+dBc with 240u/3u. The nominal figure had already moved from -73.8 to -75.5 dBc
+with M7 at 80 uA. The rows now hold 40 samples.
+
+## Loop joins at the core's edge
+
+FPD and FP now leave the core on its left edge on Metal4, 2 um apart centre to
+centre, and FND and FN on its right edge, 4 um apart. The top level's join is
+then a Metal4 strap of about 2.8 um (P side) and 4.8 um (N side), 0.8 um wide,
+near 0.2 and 0.3 fF by the kit's area and fringe figures. The FP and FN side
+lanes that bring the fold nodes up to those pins add about 10 fF of wiring:
+the extraction now gives 21.8 fF at FP and 42.6 fF at FPD, against 11 and 36
+fF before, beside several hundred fF of junction at F.
+
+## Extracted capacitance under the gates
+
+About 85 fF of each Y figure and 35 fF between INP and X in the extracted core
+are poly-over-well capacitance that the kit's Magic rules charge under every
+gate channel, which the device models already hold. The figures of the loops
+bench on the extracted core carry this double count, so they read the
+crossover slightly low. The extraction is signoff's own and is not changed.
+
+## Layout failures while drawing the blocks
+
+- The transfer block's first draw failed LU.a: each M8 row is 20 um tall, and
+  with the only n-well tie between the rows, the far edge of each row lay just
+  over 20 um from it. An n-well tie beyond each gate bar mended it.
+- The CMFB's first draw split the tail and replica sources into 10 um fingers
+  to keep every P+ point near its well tie. Narrower fingers than the 20u/2u
+  bias unit moved their current against the unit, and the output CM by 1.1
+  mV at every corner. The block now uses the schematic's 20 um fingers with a
+  second n-well tie under the gate bars.
+- Widening the CMFB replica to six fingers put the VBP via at its last gate
+  on the VR lane. The lane now runs just outside the PMOS row's well.
+- Magic joined OUTP and OUTN to VSS in the output block, because each ptap1
+  PCell carries a "sub!" text that Magic reads as a label, so the isolated
+  p-wells became the substrate. The output block's extraction drops those
+  texts from the flat copy that Magic reads for capacitance.
+- The kit's KLayout LVS deck leaves each isolbox's nBuLay terminal on a net of
+  its own, because the PCell's diode marker keeps the n-well ring out of the
+  ties. The output block's extraction traces each ring to its metal net.
