@@ -55,10 +55,10 @@ xrm4p cfp cvbnf 0 0 sg13_hv_nmos w=120u l=4u ng=4
 xrm4n cfn cvbnf 0 0 sg13_hv_nmos w=120u l=4u ng=4
 xrm5p cyp cvbp VDD VDD sg13_hv_pmos w=40u l=2u ng=2
 xrm5n cyn cvbp VDD VDD sg13_hv_pmos w=40u l=2u ng=2
-xrm6p cgp cvbng 0 0 sg13_hv_nmos w=144u l=4u ng=6
-xrm6n cgn cvbng 0 0 sg13_hv_nmos w=144u l=4u ng=6
-xrm6cp cgp cvcmfb 0 0 sg13_hv_nmos w=48u l=4u ng=4
-xrm6cn cgn cvcmfb 0 0 sg13_hv_nmos w=48u l=4u ng=4
+xrm6p cgp cvbng 0 0 sg13_hv_nmos w=120u l=4u ng=4
+xrm6n cgn cvbng 0 0 sg13_hv_nmos w=120u l=4u ng=4
+xrm6cp cgp cvcmfb 0 0 sg13_hv_nmos w=72u l=4u ng=4
+xrm6cn cgn cvcmfb 0 0 sg13_hv_nmos w=72u l=4u ng=4
 xrm7p cop cvbn3 cgp 0 sg13_hv_nmos w=80u l=1u ng=8
 xrm7n con cvbn3 cgn 0 sg13_hv_nmos w=80u l=1u ng=8
 xrm8p cop cvbp VDD VDD sg13_hv_pmos w=160u l=2u ng=8

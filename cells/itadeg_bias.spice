@@ -28,7 +28,9 @@ xmn1 VBN VBN VSS VSS sg13_hv_nmos w=6u l=2u
 * four units give gm of the unit device near 1/RB
 xmn2 VBP VBN SB VSS sg13_hv_nmos w=24u l=2u ng=4
 * 48 squares (12.5 kohm) set 10 uA at typical, body effect of xmn2 included
-xrb SB VSS VSS rppd w=1u l=48u
+* two units of 24 squares at the centre of the resistor array
+xrb1 SB rb1 VSS rppd w=1u l=24u
+xrb2 rb1 VSS VSS rppd w=1u l=24u
 * VBP unit equals the 10 uA source of every block
 xmp1 VBN VBP VDD VDD sg13_hv_pmos w=20u l=2u
 xmp2 VBP VBP VDD VDD sg13_hv_pmos w=20u l=2u
@@ -41,9 +43,28 @@ xmp4 VBN3 VBP VDD VDD sg13_hv_pmos w=20u l=2u
 xmn3 VBN2 VBN2 S2 VSS sg13_hv_nmos w=5u l=1u
 xmn4 VBN3 VBN3 S3 VSS sg13_hv_nmos w=10u l=1u
 * 219 squares (57 kohm) put F at 0.56 V, and I*RC scales with the sink overdrive
-xrc2 S2 VSS VSS rppd w=1u l=219u
-* 239 squares (62 kohm) put G at 0.60 V
-xrc3 S3 VSS VSS rppd w=1u l=239u
+* ten units of 21.9 squares, interleaved with RC3 about RB
+xrc2_1 S2 rc2_1 VSS rppd w=1u l=21.9u
+xrc2_2 rc2_1 rc2_2 VSS rppd w=1u l=21.9u
+xrc2_3 rc2_2 rc2_3 VSS rppd w=1u l=21.9u
+xrc2_4 rc2_3 rc2_4 VSS rppd w=1u l=21.9u
+xrc2_5 rc2_4 rc2_5 VSS rppd w=1u l=21.9u
+xrc2_6 rc2_5 rc2_6 VSS rppd w=1u l=21.9u
+xrc2_7 rc2_6 rc2_7 VSS rppd w=1u l=21.9u
+xrc2_8 rc2_7 rc2_8 VSS rppd w=1u l=21.9u
+xrc2_9 rc2_8 rc2_9 VSS rppd w=1u l=21.9u
+xrc2_10 rc2_9 VSS VSS rppd w=1u l=21.9u
+* 239 squares (62 kohm) put G at 0.60 V, ten units of 23.9 squares
+xrc3_1 S3 rc3_1 VSS rppd w=1u l=23.9u
+xrc3_2 rc3_1 rc3_2 VSS rppd w=1u l=23.9u
+xrc3_3 rc3_2 rc3_3 VSS rppd w=1u l=23.9u
+xrc3_4 rc3_3 rc3_4 VSS rppd w=1u l=23.9u
+xrc3_5 rc3_4 rc3_5 VSS rppd w=1u l=23.9u
+xrc3_6 rc3_5 rc3_6 VSS rppd w=1u l=23.9u
+xrc3_7 rc3_6 rc3_7 VSS rppd w=1u l=23.9u
+xrc3_8 rc3_7 rc3_8 VSS rppd w=1u l=23.9u
+xrc3_9 rc3_8 rc3_9 VSS rppd w=1u l=23.9u
+xrc3_10 rc3_9 VSS VSS rppd w=1u l=23.9u
 
 * fold sink line
 * M4, and M6 behind its filter, take a diode of their own, because G and OUT coupled into a
@@ -67,12 +88,5 @@ xmd2 VBN2 ENB VSS VSS sg13_hv_nmos w=1u l=0.5u
 xmd3 VBN3 ENB VSS VSS sg13_hv_nmos w=1u l=0.5u
 xmd5 VBNF ENB VSS VSS sg13_hv_nmos w=1u l=0.5u
 xmd4 VBP ENI VDD VDD sg13_hv_pmos w=2u l=0.5u
-
-* estimated wire loads
-cwvbn VBN VSS 50f
-cwvbp VBP VSS 50f
-cwvbn2 VBN2 VSS 50f
-cwvbn3 VBN3 VSS 50f
-cwvbnf VBNF VSS 50f
 
 .ends itadeg_bias

@@ -2,10 +2,10 @@
 
 .subckt itadeg_transfer VDD VSS GP GN OP ON VCMFB VBNF VBP VBN3 ENB
 
-* fixed sinks at G, 120 uA
-* two units more than the F sink M4 on the same line, so M7 keeps 20 uA of M8 at twice full scale at slow
-xm6p GP VBNG VSS VSS sg13_hv_nmos w=144u l=4u ng=6
-xm6n GN VBNG VSS VSS sg13_hv_nmos w=144u l=4u ng=6
+* fixed sinks at G, 100 uA
+* the same device and line as the F sink M4, so M6 takes exactly what M4 gives M2C
+xm6p GP VBNG VSS VSS sg13_hv_nmos w=120u l=4u ng=4
+xm6n GN VBNG VSS VSS sg13_hv_nmos w=120u l=4u ng=4
 
 * VBNF filter, 52 kohm into the M6 gates (about 2 pF), a pole near 1.4 MHz
 * M6 shares the F sinks' line so that a mismatch between bias lines cancels at G, and the filter keeps G's coupling off that line
@@ -19,15 +19,16 @@ xrg6 rg5 rg6 VSS rppd w=1u l=25u
 xrg7 rg6 rg7 VSS rppd w=1u l=25u
 xrg8 rg7 VBNG VSS rppd w=1u l=25u
 
-* common-mode sinks at G, 40 uA at balance
-* M8 less M5 and the two extra M6 units leaves four units at G, which the replica MR in itadeg_cmfb sets here
+* common-mode sinks at G, 60 uA at balance
+* M8 less M5 leaves six PMOS units at G, which the replica MR in itadeg_cmfb sets here
+* With M6, 160 uA of sinks keep M7 on at twice full scale at slow, where M2C carries 61 uA and R1 46 uA.
 * l=4u at the density of M6 keeps both sinks' gds under 1% of gm7
-xm6cp GP VCMFB VSS VSS sg13_hv_nmos w=48u l=4u ng=4
-xm6cn GN VCMFB VSS VSS sg13_hv_nmos w=48u l=4u ng=4
+xm6cp GP VCMFB VSS VSS sg13_hv_nmos w=72u l=4u ng=4
+xm6cn GN VCMFB VSS VSS sg13_hv_nmos w=72u l=4u ng=4
 
 * sink row end dummies, one M6 finger each, every terminal on VSS
-xmd1 VSS VSS VSS VSS sg13_hv_nmos w=24u l=4u ng=1
-xmd2 VSS VSS VSS VSS sg13_hv_nmos w=24u l=4u ng=1
+xmd1 VSS VSS VSS VSS sg13_hv_nmos w=30u l=4u ng=1
+xmd2 VSS VSS VSS VSS sg13_hv_nmos w=30u l=4u ng=1
 
 * common-gate devices G to O, 80 uA, same density as the VBN3 replica
 xm7p OP VBN3 GP VSS sg13_hv_nmos w=80u l=1u ng=8

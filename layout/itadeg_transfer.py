@@ -11,8 +11,8 @@ GDS = os.path.join(drawing.ROOT, "build", "layout", "itadeg_transfer.gds")
 CELL = "itadeg_transfer"
 
 # P side on the left, N side on the right, mirrored about x = 0
-EDGE = 57.6          # half width, the thick oxide edge
-TIE_HALF = 57.0
+EDGE = 48.9          # half width, the thick oxide edge
+TIE_HALF = 48.3
 PIECE_GAP = 1.5
 TIE_GAP = 1.0
 WELL_MARGIN = 1.0
@@ -20,26 +20,28 @@ WELL_MARGIN = 1.0
 # row bottoms (Activ), bottom up
 LOWER_TIE_Y = 0.0
 SINK_Y = 2.0
-UPPER_TIE_Y = 27.6
-SWITCH_G_Y = 29.6
-CASCODE_Y = 36.5
-SWITCH_O_Y = 43.0
-SOURCE_Y = 64.5
+UPPER_TIE_Y = 33.6
+SWITCH_G_Y = 35.6
+CASCODE_Y = 42.5
+SWITCH_O_Y = 49.0
+SOURCE_Y = 70.5
 
 # horizontal tracks
-GP_TRACK, GN_TRACK = 32.2, 33.6      # Metal4
-ENB_TRACK = 32.9                     # Metal2, halfway between the G tracks
-VCMFB_TRACK = 14.43                  # Metal4, on the M6C gate bar
-VBN3_TRACK = 46.93                   # Metal2, on the M7 gate bars
-OP_TRACK, ON_TRACK = 60.6, 62.0      # Metal4
-VBP_PIN_Y = 75.0
+GP_TRACK, GN_TRACK = 38.2, 39.6      # Metal4
+ENB_TRACK = 38.9                     # Metal2, halfway between the G tracks
+VCMFB_TRACK = 20.43                  # Metal4, on the M6C gate bar
+VBN3_TRACK = 52.93                   # Metal2, on the M7 gate bars
+OP_TRACK, ON_TRACK = 66.6, 68.0      # Metal4
+VBP_PIN_Y = 100.0                    # Metal4, above the filter string
 
 # sink row, nested ABBA with a dummy at each end: (name, net, w, ng) from the left edge to the centre
-SINK_ROW = [("dummy", "VSS", 24, 1), ("xm6p", "GP", 72, 3), ("xm6n", "GN", 72, 3),
-            ("xm6cp", "GP", 24, 2), ("xm6cn", "GN", 24, 2)]
+# M6 keeps the 30 um fingers of the F sink M4 in the core, so that it takes exactly what M4 gives.
+SINK_ROW = [("dummy", "VSS", 30, 1), ("xm6p", "GP", 60, 2), ("xm6n", "GN", 60, 2),
+            ("xm6cp", "GP", 36, 2), ("xm6cn", "GN", 36, 2)]
 SINK_L = 4
-SINK_STRAP = {3: (19.0, 21.0), 2: (7.0, 9.0)}    # drain straps by finger count
-GP_PIN_X = 54.0                      # G pin lanes over the dummies
+SINK_STRAP = (7.0, 9.0)              # drain straps, from the row's bottom
+GP_PIN_X = 31.68                     # G pin lanes in the gaps between M6n and M6p
+G_TRACK_HALF = 42.3                  # G tracks out to the G clamp lanes
 SWITCH_G_X = 41.72                   # inner Activ edge of the G clamp on the right
 SWITCH_W = activ_width(0.5, 1)
 PAD = 1.3                            # clamp gate pads beside the Activ
@@ -87,13 +89,14 @@ def sink_row(sheet):
             gate_bar(sheet, "VSS", *device.gates(), device.top, "top", (device.x, device.right))
             device.extend(range(device.ng + 1), UPPER_TIE_Y + 0.5, "VSS")
 
-    # join the M6 gates on one bar over the row, the M6C gates on a lower one
-    m6 = [d for name, _, _, d in pieces if name in ("xm6p", "xm6n")]
+    # join the M6C gates on one bar across the centre
     m6c = [d for name, _, _, d in pieces if name in ("xm6cp", "xm6cn")]
+    gate_bar(sheet, "VCMFB", min(d.gates()[0] for d in m6c), max(d.gates()[1] for d in m6c), m6c[0].top, "top")
+
+    # join the M6 gates on one bar across the row, clear above the shorter M6C fingers
+    m6 = [d for name, _, _, d in pieces if name in ("xm6p", "xm6n")]
     bar = gate_bar(sheet, "VBNG", min(d.gates()[0] for d in m6), max(d.gates()[1] for d in m6), m6[0].top, "top")
     vbng_y = (bar[1] + bar[3]) / 2
-    bar = gate_bar(sheet, "VCMFB", min(d.gates()[0] for d in m6c), max(d.gates()[1] for d in m6c),
-                   m6c[0].top, "top")
 
     # run VCMFB out to the left edge on a track across the whole row
     via_at(sheet, "VCMFB", 0, VCMFB_TRACK, "Metal2", "Metal4", WIRE, 0.36)
@@ -104,7 +107,7 @@ def sink_row(sheet):
     for name, net, sign, device in pieces:
         if name == "dummy":
             continue
-        y1, y2 = SINK_STRAP[device.ng]
+        y1, y2 = SINK_STRAP
         drains = drain_ks(device, sign)
         device.strap(net, drains, y1, y2)
         k = drains[0] if sign < 0 else drains[-1]
@@ -119,12 +122,12 @@ def sink_row(sheet):
 
 def g_band(sheet):
     # draw the G tracks and the ENB line between them, the same length on both sides
-    track(sheet, "GP", GP_TRACK, -GP_PIN_X - WIRE / 2, GP_PIN_X + WIRE / 2)
-    track(sheet, "GN", GN_TRACK, -GP_PIN_X - WIRE / 2, GP_PIN_X + WIRE / 2)
+    track(sheet, "GP", GP_TRACK, -G_TRACK_HALF, G_TRACK_HALF)
+    track(sheet, "GN", GN_TRACK, -G_TRACK_HALF, G_TRACK_HALF)
     track(sheet, "ENB", ENB_TRACK, -EDGE, SWITCH_G_X + SWITCH_W + PAD, "Metal2", 0.6)
     sheet.label("ENB", "Metal2", -EDGE + 0.4, ENB_TRACK)
 
-    # take each G track to its pin lane over the dummy
+    # take each G track to its pin lane on the bottom edge
     for sign, net in ((-1, "GP"), (1, "GN")):
         y_track = GP_TRACK if net == "GP" else GN_TRACK
         lane(sheet, net, sign * GP_PIN_X, -0.6, y_track + WIRE / 2)
@@ -149,10 +152,10 @@ def g_band(sheet):
 
 
 # cascode band: M7 on each side, the O clamps outside them, the MIMs between
-CASCODE_INNER = 25.7                 # inner Activ edge of M7 on the right
+CASCODE_INNER = 25.77                # inner Activ edge of M7 on the right, its G lane over the M6p drain
 SWITCH_O_X = 38.54                   # inner Activ edge of the O clamp on the right
 O_TRACK_HALF = 27.7
-CASCODE_STRAPS = {"source": (37.5, 39.5), "drain": (42.5, 44.5)}
+CASCODE_STRAPS = {"source": (43.5, 45.5), "drain": (48.5, 50.5)}
 
 
 def cascode_band(sheet):
@@ -205,16 +208,16 @@ def cascode_band(sheet):
     track(sheet, "ON", ON_TRACK, -O_TRACK_HALF, O_TRACK_HALF)
 
     # cover the sink row, the G band and both cascode groups with thick oxide
-    sheet.box("ThickGateOx", -EDGE, -0.6, EDGE, 35.6)
+    sheet.box("ThickGateOx", -EDGE, -0.6, EDGE, 41.6)
     for sign in (-1, 1):
         inner, outer = sign * (CASCODE_INNER - 0.6), sign * (SWITCH_O_X + 3.4)
-        sheet.box("ThickGateOx", min(inner, outer), 35.0, max(inner, outer), 48.0)
+        sheet.box("ThickGateOx", min(inner, outer), 41.0, max(inner, outer), 54.0)
 
 
 # bandwidth MIMs about the axis, plates swapped: left top plate OP, right top plate ON
 MIM_SIZE = 22.0
 MIM_GAP = 2.0
-MIM_Y = 36.6
+MIM_Y = 42.6
 TOP_TAB = (14.5, 17.5)               # |x| of the top plate tabs, TopMetal1 onto a Metal5 island
 BOTTOM_TAB = (11.0, 13.0)            # |x| of the bottom plate tabs, Metal5
 
@@ -242,11 +245,12 @@ def capacitors(sheet):
         sheet.cuts("Via4", a + 0.05, y_track - 0.35, b - 0.05, y_track + 0.35, bottom_net)
 
 
-# VBNF filter, eight rppd units in series on the left of the cascode band
+# VBNF filter, eight rppd units in series left of the source block, above the O tracks
+# The last unit sits over the gap between M7 and the MIM, so that VBNG drops straight onto the M6 bar.
 RES_UNITS = 8
 RES_PITCH = 1.6
-RES_X = -56.0
-RES_Y = 37.0
+RES_X = -36.7
+RES_Y = 70.0
 RES_L = 25.0
 HEAD_TOP = (RES_L + 0.13, RES_L + 0.43)
 HEAD_BOTTOM = (-0.43, -0.13)
