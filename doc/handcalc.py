@@ -30,7 +30,7 @@ KN = 89e-6
 KP = 25.2e-6
 # lambda = gds/ID at VGS 0.9 V (NMOS), VSG 0.95 V (PMOS), by channel length in um
 LAMBDA_N = {1: 0.070, 2: 0.036, 4: 0.0185}
-LAMBDA_P = {1: 0.0113, 2: 0.0058}
+LAMBDA_P = {1: 0.0113, 2: 0.0058, 3: 0.00446}
 # A sink 0.3 V above its saturation voltage has about 1.7 times the gds it has at 1 V, so the F and
 # G sinks take lambda at VDS = 0.6 V.
 LAMBDA_N_SINK = 0.031
@@ -50,7 +50,7 @@ FOLD_LINE_CURRENT = 2 * UNIT
 
 # itadeg_core, per side
 MIP_WL = 2 * 200 / 1
-M2_WL = 240 / 2
+M2_WL = 240 / 3
 M3_WL = 10 / 1
 M4_WL = 120 / 4
 M5_UNITS = 2
@@ -58,9 +58,9 @@ R1_UNITS, R_UNIT_SQUARES, R_UNIT_WIDTH = 3, 4.9 / 2, 2e-6
 
 # itadeg_transfer, per side
 M6_WL = 120 / 4
-M6C_WL = 48 / 4
-M7_WL = 60 / 1
-M8_UNITS = 6
+M6C_WL = 72 / 4
+M7_WL = 80 / 1
+M8_UNITS = 8
 
 # itadeg_output, per side
 MF_WL = 150 / 1
@@ -70,9 +70,9 @@ MF_UNITS = 20
 TAIL_UNITS = 2
 MC_WL = 20 / 2
 MIRROR_WL = 4 / 4
-MR_WL = 48 / 4
-MR_UNITS = 4
-RL_SQUARES, RS_SQUARES, CMFB_R_WIDTH = 14, 387, 1e-6
+MR_WL = 72 / 4
+MR_UNITS = 6
+RL_SQUARES, RS_SQUARES, CMFB_R_WIDTH = 9, 387, 1e-6
 
 # ADC load across the pair
 LOAD_R = 20e3
@@ -192,7 +192,7 @@ def hand_values():
     gm2 = gm_square_law(KP, M2_WL, i1)
     gm3 = gm_square_law(KN, M3_WL, i5)
     gds1 = LAMBDA_P[1] * i1
-    gds2 = LAMBDA_P[2] * i1
+    gds2 = LAMBDA_P[3] * i1
     gds3 = LAMBDA_N[1] * i5
     gds4 = LAMBDA_N_SINK * i4
     gds5 = LAMBDA_P[2] * i5
@@ -209,7 +209,7 @@ def hand_values():
     node_x = VCM + hand["mip_vsg"]
     vsd2 = VDD - node_x
     vsd2c = VDD - NODE_G
-    hand["copy_ratio"] = copy_ratio(LAMBDA_P[2], vsd2c, vsd2)
+    hand["copy_ratio"] = copy_ratio(LAMBDA_P[3], vsd2c, vsd2)
     hand["copy_error"] = hand["copy_ratio"] - 1
     hand["m2c_id"] = i1 * hand["copy_ratio"]
 
@@ -217,7 +217,7 @@ def hand_values():
     gm7 = gm_square_law(KN, M7_WL, i8)
     gds6 = LAMBDA_N_SINK * i6
     gds6c = LAMBDA_N_SINK * i6c
-    gds2c = LAMBDA_P[2] * i1
+    gds2c = LAMBDA_P[3] * i1
     gds7 = LAMBDA_N[1] * i8
     hand.update(m7_gm=gm7, sink_gds=gds6 + gds6c)
     hand["gds_sink_gm7"] = (gds6 + gds6c) / gm7
@@ -385,7 +385,7 @@ def blocks(hand):
             row("gds at OUT, MF and MF3", "(λ(1 µm) + λ(2 µm))·IF", "out_gds", "S"),
             row("A_OUT, body on source", f"gm/(gm + gds + GL), GL = {engineering(hand['g_load'], 'S')}",
                 "aout", "", digits=4),
-            row("A_OUT if gmb counted (textbook)", "gm/(gm + gmb + gds + GL), gmb = η·gm",
+            row("A_OUT with gmb at VSB = 0 counted (textbook)", "gm/(gm + gmb + gds + GL), gmb = η·gm",
                 "aout_textbook", "", digits=4),
             row("Gain the gmb term would cost", "20·log10(A_textbook/A)", "gmb_db", "dB"),
         ]),
@@ -455,7 +455,7 @@ def tables(run_log_path):
         "| λ, HV NMOS, L = 1, 2, 4 µm | " + ", ".join(f"{LAMBDA_N[length]}" for length in (1, 2, 4))
         + f" V⁻¹ | {characterised}, VDS = 1 V |",
         f"| λ(sink), HV NMOS, L = 4 µm | {LAMBDA_N_SINK} V⁻¹ | {characterised}, VDS = 0.6 V |",
-        f"| λ, HV PMOS, L = 1, 2 µm | {LAMBDA_P[1]}, {LAMBDA_P[2]} V⁻¹ | {characterised}, VSD = 1 V |",
+        f"| λ, HV PMOS, L = 1, 2, 3 µm | {LAMBDA_P[1]}, {LAMBDA_P[2]}, {LAMBDA_P[3]} V⁻¹ | {characterised}, VSD = 1 V |",
         f"| η = gmb/gm, HV NMOS | {ETA_N} | {characterised}, VSB = 0 |",
         f"| rppd sheet and end resistance | {RPPD_SHEET:.0f} Ω/sq, {RPPD_CONTACT * 1e6:.0f} Ω·µm | "
         "SG13G2 Process Specification, 2.8 |",

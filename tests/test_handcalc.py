@@ -139,7 +139,7 @@ def test_known_rows_of_stored_run():
     text = handcalc.tables(GOOD)
     gain = table_row(text, "A_OUT, body on source")
     print("follower gain row:", gain)
-    assert float(gain[3]) == pytest.approx(0.9405, abs=1e-4)
+    assert float(gain[3]) == pytest.approx(0.9402, abs=1e-4)
     cost = table_row(text, "Gain the gmb term would cost")
     print("gmb row:", cost)
     assert float(cost[2].split()[0]) < 0 and float(cost[3].split()[0]) < 0
@@ -226,7 +226,7 @@ def test_process_parameters_match_characterisation(tmp_path):
     expected = {
         "kn": handcalc.KN, "kp": handcalc.KP,
         "lambda_n1": handcalc.LAMBDA_N[1], "lambda_n2": handcalc.LAMBDA_N[2], "lambda_n4": handcalc.LAMBDA_N[4],
-        "lambda_p1": handcalc.LAMBDA_P[1], "lambda_p2": handcalc.LAMBDA_P[2],
+        "lambda_p1": handcalc.LAMBDA_P[1], "lambda_p2": handcalc.LAMBDA_P[2], "lambda_p3": handcalc.LAMBDA_P[3],
         "lambda_n4_sink": handcalc.LAMBDA_N_SINK,
     }
     for name, value in expected.items():

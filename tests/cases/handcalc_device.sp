@@ -14,6 +14,7 @@ xn2 dn gn 0 0 sg13_hv_nmos w=10u l=2u
 xn4 dn gn 0 0 sg13_hv_nmos w=10u l=4u
 xp1 dp gp 0 0 sg13_hv_pmos w=10u l=1u
 xp2 dp gp 0 0 sg13_hv_pmos w=10u l=2u
+xp3 dp gp 0 0 sg13_hv_pmos w=10u l=3u
 
 .control
 * k' from the slope of sqrt(2 ID/(W/L)) over 0.1 V of VGS, L = 2 um, VDS = 1.5 V
@@ -46,8 +47,9 @@ foreach vds 1.0 0.6
   let lambda_n4 = @n.xn4.nsg13_hv_nmos[gds]/abs(@n.xn4.nsg13_hv_nmos[ids])
   let lambda_p1 = @n.xp1.nsg13_hv_pmos[gds]/abs(@n.xp1.nsg13_hv_pmos[ids])
   let lambda_p2 = @n.xp2.nsg13_hv_pmos[gds]/abs(@n.xp2.nsg13_hv_pmos[ids])
+  let lambda_p3 = @n.xp3.nsg13_hv_pmos[gds]/abs(@n.xp3.nsg13_hv_pmos[ids])
   echo "vds $vds"
-  print lambda_n1 lambda_n2 lambda_n4 lambda_p1 lambda_p2
+  print lambda_n1 lambda_n2 lambda_n4 lambda_p1 lambda_p2 lambda_p3
 end
 
 * body factor gmb/gm of the NMOS at VSB = 0, VDS = 1 V
