@@ -23,9 +23,9 @@ cload OUTP OUTN 2p
 
 xdut VDD 0 INP INN OUTP OUTN EN itadeg
 
-* Two periods settle, then eight periods with a step of T/2000 are kept for the FFT.
-.option reltol=1e-5 method=gear
-.tran 50n 1m 200u 50n
+* Two periods settle, then four periods with a step of T/2000 are kept for the FFT.
+.option reltol=1e-5 method=gear klu
+.tran 50n 600u 200u 50n
 .save v(OUTP) v(OUTN)
 
 .control

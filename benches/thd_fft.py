@@ -7,7 +7,7 @@ import sys
 import numpy as np
 
 FREQUENCY = 10e3
-PERIODS = 8
+PERIODS = 4
 HARMONICS = 9
 RECORD_NAME = "thd_out.txt"
 

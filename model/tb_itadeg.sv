@@ -19,7 +19,7 @@ module tb_itadeg;
   parameter real VD       = 0.1;
   parameter real FREQ     = 10.0e3;
   parameter real START_NS = 200.0e3;
-  parameter real STOP_NS  = 1000.0e3;
+  parameter real STOP_NS  = 600.0e3;
   parameter real RECORD_NS = 50.0;
   parameter real EN_DELAY_NS = 1000.0;
 

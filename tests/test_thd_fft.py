@@ -80,13 +80,13 @@ def test_fundamental_scale():
     assert result["thd_dbc"] == pytest.approx(-70, abs=0.2)
 
 
-# only the last eight periods count
+# only the last four periods count
 def test_takes_last_periods():
-    time, value = record(periods=10, offset=2e-4)
+    time, value = record(periods=6, offset=2e-4)
     settled = time >= 4e-4
     value = np.where(settled, value, value + 0.2 * np.sin(2 * math.pi * 3 * FREQUENCY * time))
     result = thd_fft.thd(time, value)
-    print("ten periods, first two distorted", result["thd_dbc"])
+    print("six periods, first two distorted", result["thd_dbc"])
     assert result["thd_dbc"] < -120
 
 
@@ -145,9 +145,9 @@ def test_truncated_line(tmp_path, capsys):
     assert "columns" in failing_main(path, capsys)
 
 
-# seven periods only
+# three periods only
 def test_short_record(tmp_path, capsys):
-    path = write(tmp_path / "thd_out.txt", *record(periods=7))
+    path = write(tmp_path / "thd_out.txt", *record(periods=3))
     assert "too short" in failing_main(path, capsys)
 
 

@@ -13,8 +13,8 @@ rsn srcn outn 1k
 rload outp outn 20k
 cload outp outn 2p
 
-.option reltol=1e-5 method=gear
-.tran 50n 1m 200u 50n
+.option reltol=1e-5 method=gear klu
+.tran 50n 600u 200u 50n
 .save v(outp) v(outn)
 
 .control

@@ -425,3 +425,19 @@ crossover slightly low. The extraction is signoff's own and is not changed.
 - The kit's KLayout LVS deck leaves each isolbox's nBuLay terminal on a net of
   its own, because the PCell's diode marker keeps the n-well ring out of the
   ties. The output block's extraction traces each ring to its metal net.
+
+## THD record length
+
+With all five blocks extracted the circuit holds 339 MOS instances, because the
+extraction splits every finger, against about 110 in the schematics. One THD
+run at slow then took 144 s on an idle machine and about 4 minutes with eight
+runs at once, and the 52 THD runs of the sign-off (four corners at three input
+CM levels, and 40 mismatch samples) took 215 of the 310 CPU-minutes of the
+first whole run, which lasted 44 minutes. Recomputed from those records, the
+THD over the first two or first four of the eight kept periods equals the
+eight-period figure within 2e-6 dB at every corner and sample, because a
+noiseless simulation needs no averaging and the rectangular window over whole
+periods leaks nothing. The THD bench now keeps four periods after the two
+settled ones (600 us in all), and its tolerance line selects the KLU solver,
+which took another 10% off one run with the same output to 1e-9 V. The linear
+divider in `tests/cases/thd_linear.sp` still reads -205 dBc.
