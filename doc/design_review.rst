@@ -72,9 +72,11 @@ rows in ``signoff/itadeg.toml``. No limit was eased.
        tolerances allow, so THD would pass or fail on numerics.
      - medium
      - One THD method: reltol 1e-5, maximum step T/2000, two periods settled,
-       FFT over exactly eight periods, rectangular window. The model's THD is
-       taken the same way with its noise off, and its third-order term comes
-       from a DC sweep at the same reltol.
+       FFT over exactly four periods (first eight, until the design notes
+       showed both equal within 2e-6 dB on the extracted circuit),
+       rectangular window. The model's THD is taken the same way with its
+       noise off, and its third-order term comes from a DC sweep at the same
+       reltol.
      - ``thd`` bench; the linear resistor case in ``tests/cases`` whose floor
        must read below -100 dBc (``tests/test_thd_fft.py``); row
        ``model_thd`` at every corner (``model`` bench).
