@@ -168,8 +168,8 @@ def command_for(config, bench, where, samples=None):
 
 # source of a bench's figures
 
-def netlist_tag(run_folder, bench):
-    """'extracted' when every leaf block of every run came from its layout, 'schematic' when none did."""
+def netlist_tag(run_folder, bench, blocks=BLOCKS):
+    """'extracted' when each of the blocks in every run came from its layout, 'schematic' when none did."""
     decks = glob.glob(os.path.join(run_folder, bench, "*", "cells.spice"))
     if not decks:
         raise DatasheetError(f"no run of bench {bench} under {os.path.relpath(run_folder, ROOT)}")
@@ -177,11 +177,15 @@ def netlist_tag(run_folder, bench):
     for deck in decks:
         with open(deck) as handle:
             headers = [line for line in handle if line.startswith("* itadeg_")]
-        found = {line.split()[1].rstrip(","): "extracted" in line for line in headers}
-        missing = [block for block in BLOCKS if block not in found]
+        found = {}
+        for line in headers:
+            # an extracted netlist may carry a title line of its own after signoff's header
+            block = line.split()[1].rstrip(",")
+            found[block] = found.get(block, False) or "extracted" in line
+        missing = [block for block in blocks if block not in found]
         if missing:
             raise DatasheetError(f"{os.path.relpath(deck, ROOT)} holds no {', '.join(missing)}")
-        drawn.add(tuple(found[block] for block in BLOCKS))
+        drawn.add(tuple(found[block] for block in blocks))
     if len(drawn) > 1:
         raise DatasheetError(f"bench {bench} ran with different blocks drawn at different corners")
     flags = drawn.pop()
@@ -189,7 +193,7 @@ def netlist_tag(run_folder, bench):
         return "extracted"
     if not any(flags):
         return "schematic"
-    return "extracted " + ", ".join(block for block, flag in zip(BLOCKS, flags) if flag)
+    return "extracted " + ", ".join(block for block, flag in zip(blocks, flags) if flag)
 
 
 def block_areas():
@@ -222,7 +226,7 @@ def block_areas():
 
 # tables
 
-def results_table(config, rows, values, corners, run_folder, stretch):
+def results_table(config, rows, values, corners, run_folder, stretch, blocks=BLOCKS):
     lines = ["| Row | Limit | Worst | Where | Status | Source | Command |",
              "|---|---|---|---|---|---|---|"]
     for row in rows:
@@ -231,7 +235,7 @@ def results_table(config, rows, values, corners, run_folder, stretch):
         bench = row["figure"].split(".")[0]
         summary = summarise(row, values, corners)
         entry = summary["entry"]
-        source = netlist_tag(run_folder, bench)
+        source = netlist_tag(run_folder, bench, blocks)
         if bench == "model":
             source = f"model, fitted on the {source} circuit"
         command = command_for(config, bench, entry["where"], row.get("samples"))
@@ -349,7 +353,7 @@ def build():
         spec = load_config(block_config)["spec"]
         folder = os.path.join(RUNS, block, "spec")
         block_rows.append(results_table(block_config, spec, read_values(os.path.join(folder, "values.csv")),
-                                        corners, folder, False))
+                                        corners, folder, False, [block]))
 
     crossing = load_config(CROSSING_CONFIG)
     crossings = [corner["name"] for corner in crossing["corner"] if corner["name"] not in corners]

@@ -111,6 +111,14 @@ def test_netlist_tag_reads_every_block(tmp_path):
     assert datasheet.netlist_tag(str(tmp_path), "gain") == "extracted"
 
 
+def test_netlist_tag_reads_a_title_after_the_header(tmp_path):
+    write_cells(tmp_path, "typical", datasheet.BLOCKS)
+    cells = tmp_path / "gain" / "typical" / "cells.spice"
+    cells.write_text(cells.read_text().replace("* itadeg_output, extracted by Magic\n",
+                                               "* itadeg_output, extracted by the project\n* itadeg_output\n"))
+    assert datasheet.netlist_tag(str(tmp_path), "gain") == "extracted"
+
+
 def test_netlist_tag_names_a_partial_extraction(tmp_path):
     write_cells(tmp_path, "typical", ["itadeg_core", "itadeg_output"])
     assert datasheet.netlist_tag(str(tmp_path), "gain") == "extracted itadeg_core, itadeg_output"

@@ -4,7 +4,7 @@
 
 itadeg is a fully differential current-feedback instrumentation amplifier for a bridge-sensor front end on IHP SG13G2. It gives 20.0 dB of differential gain, set by a ratio of rppd resistors, and drives a 20 kohm, 2 pF differential ADC sampling load with its output common mode at 0.31 VDD. It runs from 3.0 to 3.6 V over -40 to 105 C and is built only from the kit's 3.3 V devices (sg13_hv_nmos, sg13_hv_pmos), rppd resistors and MIM capacitors.
 
-Each input drives a PMOS flipped voltage follower (FVF). The two followers hold the input difference across the resistor R1, and the shunt device M2 of each follower carries the resulting current. A matched copy of that current, from M2C, passes through a folded common-gate cascode into the load resistors R2, and isolated NMOS source followers drive the ADC. The gain is 2·R2/R1·A_OUT, where A_OUT is the loss of the output followers into the load. R1 is three rppd units and each half of R2 is sixteen, so 2·R2/R1 is 10.67 and A_OUT brings it to 20.0 dB. When EN is low every current stops and both outputs are clamped to VSS.
+Each input drives a PMOS flipped voltage follower (FVF). The two followers hold the input difference across the resistor R1, and the shunt device M2 of each follower carries the resulting current. A matched copy of that current, from M2C, passes through a folded common-gate cascode into the load resistors R2, and isolated NMOS source followers drive the ADC. The gain is 2·R2/R1·A_OUT, where A_OUT is the loss of the output followers into the load. R1 is three rppd units and each half of R2 is sixteen, so 2·R2/R1 is 10.67 and A_OUT brings it to 20.0 dB. EN passes a Schmitt trigger with a pull-down, so 3.3 V logic drives it at any supply and an open pin disables the amplifier. When EN is low every current stops and both outputs are clamped to VSS.
 
 ## Pins
 
@@ -14,15 +14,15 @@ Each input drives a PMOS flipped voltage follower (FVF). The two followers hold 
 | VSS | ground | substrate |
 | INP, INN | input | bridge, common mode 1.0 to 1.6 V, ±50 mV differential full scale |
 | OUTP, OUTN | output | 1 Vpp differential into 20 kohm and 2 pF across the pair, common mode 0.31 VDD |
-| EN | input | 3.3 V CMOS, high enables, low cuts every current and clamps both outputs to VSS |
+| EN | input | 3.3 V CMOS (VIH 2.4 V, VIL 0.8 V at every supply), weak pull-down; high enables, low or open cuts every current and clamps both outputs to VSS |
 
 ## Block diagram
 
 ```
                 ┌──────────────────────────────────────┐  GP GN   ┌─────────────────┐
-  INP, INN ───▶ │ itadeg_core (drawn)                  │ ───────▶ │ itadeg_transfer │
+  INP, INN ───▶ │ itadeg_core                          │ ───────▶ │ itadeg_transfer │
                 │ MIP MIN, M2 M2C M3 M4 M5 CY per side │          │ M6 M6C M7 M8    │
-                │ R1, R2P R2N, power-down switches     │ ◀─────── │                 │
+                │ R1, R2P R2N, power-down switches     │ ◀─────── │ bandwidth MIMs  │
                 └──────────────────────────────────────┘  OP ON   └─────────────────┘
                                        │ OP ON       │ MID                 ▲ VCMFB
                                        ▼             ▼                     │
@@ -34,16 +34,16 @@ Each input drives a PMOS flipped voltage follower (FVF). The two followers hold 
                                  ▼
                              to the ADC
 
-  EN ───▶ itadeg_bias ───▶ VBN VBNF VBP VBN2 VBN3 ENB (to every block)
+  EN ───▶ itadeg_bias ───▶ VBN VBNF VBP VBN2 VBN3 ENI ENB (to every block)
 ```
 
 | Block | Function |
 |---|---|
-| itadeg_core | both follower loops (MIP or MIN, M2, M3, M4, M5 and CY per side), the gain copy M2C and the R1 and R2 array, drawn and extracted |
-| itadeg_transfer | folded common-gate cascode: the G sinks M6 and M6C, the cascode M7 and the O sources M8 |
+| itadeg_core | both follower loops (MIP or MIN, M2, M3, M4, M5 and CY per side), the gain copy M2C and the R1 and R2 array |
+| itadeg_transfer | folded common-gate cascode: the G sinks M6 and M6C, the cascode M7, the O sources M8 and the MIMs across OP and ON that set the bandwidth |
 | itadeg_cmfb | output common-mode loop: sense resistors, PMOS pair, a load resistor to the M6C replica and the CM capacitor at the R2 midpoint |
 | itadeg_output | ADC driver: MF1 and MF2 in isolated p-wells with their sinks MF3 and MF4 |
-| itadeg_bias | constant-gm reference with start-up, the enable inverter and the tracking cascode lines VBN2 and VBN3 |
+| itadeg_bias | constant-gm reference with start-up, the enable buffer (pull-down, Schmitt trigger, ENI and ENB) and the tracking cascode lines VBN2 and VBN3 |
 
 ## Operating conditions
 
@@ -55,45 +55,58 @@ Each input drives a PMOS flipped voltage follower (FVF). The two followers hold 
 | Differential input | ±50 mV full scale (1 Vpp at the output) |
 | Source impedance | 1 kohm per leg (bridge) |
 | Load | 20 kohm and 2 pF across OUTP and OUTN |
+| EN | VIH 2.4 V, VIL 0.8 V, or open for off |
 | Corners of the sign-off | typical (tt, 3.3 V, 27 C), slow (ss, 3.0 V, -40 C, wcs), fast (ff, 3.6 V, 105 C, bcs), slow_hot (ss, 3.0 V, 105 C, bcs) |
 
 ## Results
 
-Every figure in this section comes from `signoff run signoff/itadeg.toml` at the four corners above. Each bench except bias simulates the whole amplifier with the core extracted from its layout (capacitance only) and the other four blocks as schematics with estimated wire loads, which the Source column calls "extracted core". The bias bench runs the bias block alone with the gate loads of the other blocks, so its row is tagged "schematic". Rows of the model are tagged "model" and were fitted at each corner on the same netlists. Where gives the worst corner, with its input common mode, parameter or mismatch sample where the row has them. The command repeats the worst figure on its own.
+Every figure in this section comes from `signoff run signoff/itadeg.toml` at the four corners above. Every bench simulates the whole amplifier with all five blocks extracted from their layouts (capacitance only), which the Source column calls "extracted". Magic extracts four of them. The output block's isolation boxes are beyond Magic, so its netlist comes from the kit's KLayout LVS deck with Magic's wiring capacitance added (`layout/itadeg_output_extract.py`). Only the wiring between the blocks is ideal until the blocks are assembled into one macro. Rows of the model are tagged "model" and were fitted at each corner on the same netlists. Where gives the worst corner, with its input common mode, supply, parameter or mismatch sample where the row has them. The command repeats the worst figure on its own.
 
 <!-- generated by doc/datasheet.py from build/signoff/itadeg/spec/values.csv after `signoff run signoff/itadeg.toml` -->
 | Row | Limit | Worst | Where | Status | Source | Command |
 |---|---|---|---|---|---|---|
-| function_typical | 19.5 to 20.5 dB | 19.98 dB | typical | met | extracted core | `signoff sim signoff/itadeg.toml function --corner typical` |
-| function | 19.5 to 20.5 dB | 19.95 dB | slow | met | extracted core | `signoff sim signoff/itadeg.toml function --corner slow` |
-| gain | 19.5 to 20.5 dB | 19.96 dB | slow | met | extracted core | `signoff sim signoff/itadeg.toml ac --corner slow` |
-| thd | ≤ -60 dBc | -73.81 dBc | slow vcm=1.0 | met | extracted core | `signoff sim signoff/itadeg.toml thd --corner slow --at vcm=1.0` |
-| cm_range | ≤ 0.3 dB | 0.02478 dB | slow_hot | met | extracted core | `signoff sim signoff/itadeg.toml cmrange --corner slow_hot` |
-| bandwidth | ≥ 2e6 Hz | 2.749e7 Hz | slow | met | extracted core | `signoff sim signoff/itadeg.toml ac --corner slow` |
-| noise | ≤ 30 nV/rtHz | 19.44 nV/rtHz | slow_hot | met | extracted core | `signoff sim signoff/itadeg.toml noise --corner slow_hot` |
-| offset | ≤ 4 mV | 1.086 mV | typical, sigma of 40 samples | met | extracted core | `signoff sim signoff/itadeg.toml offset --corner typical --samples 40` |
-| supply_current | ≤ 1.2 mA | 1.024 mA | typical | met | extracted core | `signoff sim signoff/itadeg.toml supply --corner typical` |
-| stability_fvf_p | ≥ 55 deg | 72.32 deg | slow | met | extracted core | `signoff sim signoff/itadeg.toml loops --corner slow` |
-| stability_fvf_n | ≥ 55 deg | 72.55 deg | slow | met | extracted core | `signoff sim signoff/itadeg.toml loops --corner slow` |
-| stability_cm | ≥ 55 deg | 86.18 deg | fast | met | extracted core | `signoff sim signoff/itadeg.toml loops --corner fast` |
-| startup | 2 to 40 uA | 7.618 uA | slow tramp=1u | met | extracted core | `signoff sim signoff/itadeg.toml startup --corner slow --at tramp=1u` |
-| model_thd | ≤ 3 dB | 0.089 dB | slow | met | model, fitted on the extracted core | `signoff sim signoff/itadeg.toml model --corner slow` |
-| gain_typical | 19.9 to 20.1 dB | 19.98 dB | typical | met | extracted core | `signoff sim signoff/itadeg.toml ac --corner typical` |
-| transfer_gds | ≤ 0.01 | 0.007334 | slow | met | extracted core | `signoff sim signoff/itadeg.toml transfer --corner slow` |
-| startup_injector | ≤ 0.3 V | 0.01291 V | slow tramp=1u | met | extracted core | `signoff sim signoff/itadeg.toml startup --corner slow --at tramp=1u` |
-| startup_cm | ≤ 50 mV | 2.827 mV | slow tramp=1u | met | extracted core | `signoff sim signoff/itadeg.toml startup --corner slow --at tramp=1u` |
-| startup_diff | ≤ 50 mV | 1.869e-6 mV | slow tramp=1u | met | extracted core | `signoff sim signoff/itadeg.toml startup --corner slow --at tramp=1u` |
-| cm_loop_grounded | ≥ 55 deg | 78.95 deg | fast cgnd=4p | met | extracted core | `signoff sim signoff/itadeg.toml loops --corner fast --at cgnd=4p` |
-| cm_accuracy | ≤ 30 mV | 11.37 mV | slow sample 3 | met | extracted core | `signoff sim signoff/itadeg.toml cmerr --corner slow --samples 40` |
-| stability_fvf_pair_cm | ≥ 55 deg | 62.49 deg | slow | met | extracted core | `signoff sim signoff/itadeg.toml loops --corner slow` |
-| stability_fvf_pair_dm | ≥ 55 deg | 74.45 deg | slow | met | extracted core | `signoff sim signoff/itadeg.toml loops --corner slow` |
-| thd_mismatch | ≤ -60 dBc | -71.64 dBc | slow vcm=1.0 sample 9 | met | extracted core | `signoff sim signoff/itadeg.toml thd --corner slow --at vcm=1.0 --samples 10` |
-| powerdown_output | ≤ 50 mV | 8.034e-4 mV | fast vcm=1.0 | met | extracted core | `signoff sim signoff/itadeg.toml powerdown --corner fast --at vcm=1.0` |
-| powerdown_supply | ≤ 1 uA | 0.02152 uA | fast vcm=1.6 | met | extracted core | `signoff sim signoff/itadeg.toml powerdown --corner fast --at vcm=1.6` |
-| powerdown_wake_bias | 2 to 40 uA | 7.618 uA | slow vcm=1.0 | met | extracted core | `signoff sim signoff/itadeg.toml powerdown --corner slow --at vcm=1.0` |
-| powerdown_wake_cm | ≤ 50 mV | 3.992 mV | slow vcm=1.6 | met | extracted core | `signoff sim signoff/itadeg.toml powerdown --corner slow --at vcm=1.6` |
-| reference_current | 4 to 25 uA | 7.618 uA | slow | met | schematic | `signoff sim signoff/itadeg.toml bias --corner slow` |
-| model_gain | 19.5 to 20.5 dB | 19.96 dB | slow | met | model, fitted on the extracted core | `signoff sim signoff/itadeg.toml model --corner slow` |
+| function_typical | 19.5 to 20.5 dB | 19.97 dB | typical | met | extracted | `signoff sim signoff/itadeg.toml function --corner typical` |
+| function | 19.5 to 20.5 dB | 19.94 dB | slow | met | extracted | `signoff sim signoff/itadeg.toml function --corner slow` |
+| gain | 19.5 to 20.5 dB | 19.94 dB | slow | met | extracted | `signoff sim signoff/itadeg.toml ac --corner slow` |
+| thd | ≤ -60 dBc | -75.33 dBc | slow vcm=1.0 | met | extracted | `signoff sim signoff/itadeg.toml thd --corner slow --at vcm=1.0` |
+| cm_range | ≤ 0.3 dB | 0.02184 dB | slow_hot | met | extracted | `signoff sim signoff/itadeg.toml cmrange --corner slow_hot` |
+| bandwidth | ≥ 2e6 Hz | 3.651e6 Hz | slow | met | extracted | `signoff sim signoff/itadeg.toml ac --corner slow` |
+| noise | ≤ 30 nV/rtHz | 19.4 nV/rtHz | slow_hot | met | extracted | `signoff sim signoff/itadeg.toml noise --corner slow_hot` |
+| offset | ≤ 4 mV | 0.7007 mV | typical, sigma of 40 samples | met | extracted | `signoff sim signoff/itadeg.toml offset --corner typical --samples 40` |
+| supply_current | ≤ 1.2 mA | 1.072 mA | typical | met | extracted | `signoff sim signoff/itadeg.toml supply --corner typical` |
+| stability_fvf_p | ≥ 55 deg | 78.2 deg | slow | met | extracted | `signoff sim signoff/itadeg.toml loops --corner slow` |
+| stability_fvf_n | ≥ 55 deg | 78.3 deg | slow | met | extracted | `signoff sim signoff/itadeg.toml loops --corner slow` |
+| stability_cm | ≥ 55 deg | 84.89 deg | fast | met | extracted | `signoff sim signoff/itadeg.toml loops --corner fast` |
+| startup | 2 to 40 uA | 7.554 uA | slow tramp=1u | met | extracted | `signoff sim signoff/itadeg.toml startup --corner slow --at tramp=1u` |
+| model_thd | ≤ 3 dB | 0.087 dB | slow | met | model, fitted on the extracted circuit | `signoff sim signoff/itadeg.toml model --corner slow` |
+| gain_typical | 19.9 to 20.1 dB | 19.97 dB | typical | met | extracted | `signoff sim signoff/itadeg.toml ac --corner typical` |
+| transfer_copy | ≤ 0.01 | 0.005125 | slow | met | extracted | `signoff sim signoff/itadeg.toml transfer --corner slow` |
+| startup_injector | ≤ 0.3 V | 0.01299 V | slow tramp=1u | met | extracted | `signoff sim signoff/itadeg.toml startup --corner slow --at tramp=1u` |
+| startup_cm | ≤ 50 mV | 5.856 mV | fast tramp=1u | met | extracted | `signoff sim signoff/itadeg.toml startup --corner fast --at tramp=1u` |
+| startup_diff | ≤ 50 mV | 1.323 mV | slow tramp=1u | met | extracted | `signoff sim signoff/itadeg.toml startup --corner slow --at tramp=1u` |
+| cm_loop_grounded | ≥ 55 deg | 78.09 deg | fast cgnd=4p | met | extracted | `signoff sim signoff/itadeg.toml loops --corner fast --at cgnd=4p` |
+| cm_accuracy | ≤ 30 mV | 14.15 mV | fast sample 35 | met | extracted | `signoff sim signoff/itadeg.toml cmerr --corner fast --samples 40` |
+| stability_fvf_pair_cm | ≥ 55 deg | 69.28 deg | slow | met | extracted | `signoff sim signoff/itadeg.toml loops --corner slow` |
+| stability_fvf_pair_dm | ≥ 55 deg | 79.01 deg | slow | met | extracted | `signoff sim signoff/itadeg.toml loops --corner slow` |
+| thd_mismatch | ≤ -60 dBc | -73.44 dBc | slow vcm=1.0 sample 27 | met | extracted | `signoff sim signoff/itadeg.toml thd --corner slow --at vcm=1.0 --samples 40` |
+| powerdown_output | ≤ 50 mV | 8.034e-4 mV | fast vcm=1.0 | met | extracted | `signoff sim signoff/itadeg.toml powerdown --corner fast --at vcm=1.0` |
+| powerdown_supply | ≤ 1 uA | 0.01722 uA | fast vcm=1.0 | met | extracted | `signoff sim signoff/itadeg.toml powerdown --corner fast --at vcm=1.0` |
+| powerdown_wake_bias | 2 to 40 uA | 7.554 uA | slow vcm=1.0 | met | extracted | `signoff sim signoff/itadeg.toml powerdown --corner slow --at vcm=1.0` |
+| powerdown_wake_cm | ≤ 50 mV | 6.604 mV | slow_hot vcm=1.0 | met | extracted | `signoff sim signoff/itadeg.toml powerdown --corner slow_hot --at vcm=1.0` |
+| reference_current | 4 to 25 uA | 7.554 uA | slow | met | extracted | `signoff sim signoff/itadeg.toml bias --corner slow` |
+| model_gain | 19.5 to 20.5 dB | 19.94 dB | slow | met | model, fitted on the extracted circuit | `signoff sim signoff/itadeg.toml model --corner slow` |
+| overload_cm | ≤ 50 mV | 0.592 mV | slow | met | extracted | `signoff sim signoff/itadeg.toml overload --corner slow` |
+| snr_wideband | ≥ 56 dB | 58.02 dB | fast | met | extracted | `signoff sim signoff/itadeg.toml noise --corner fast` |
+| enable_vih_gain | ≤ 0.02 dB | 0 dB | typical vdd=3.0 | met | extracted | `signoff sim signoff/itadeg.toml enable --corner typical --at vdd=3.0` |
+| enable_vih_supply | ≤ 10 uA | 0.661 uA | fast vdd=3.6 | met | extracted | `signoff sim signoff/itadeg.toml enable --corner fast --at vdd=3.6` |
+| enable_vih_cm | ≤ 2 mV | 0 mV | typical vdd=3.0 | met | extracted | `signoff sim signoff/itadeg.toml enable --corner typical --at vdd=3.0` |
+| enable_vil_supply | ≤ 1 uA | 0.216 uA | fast vdd=3.6 | met | extracted | `signoff sim signoff/itadeg.toml enable --corner fast --at vdd=3.6` |
+| enable_vil_output | ≤ 50 mV | 8.12e-4 mV | fast vdd=3.0 | met | extracted | `signoff sim signoff/itadeg.toml enable --corner fast --at vdd=3.0` |
+| enable_open_supply | ≤ 1 uA | 0.01722 uA | fast vdd=3.6 | met | extracted | `signoff sim signoff/itadeg.toml enable --corner fast --at vdd=3.6` |
+| enable_open_output | ≤ 50 mV | 8.12e-4 mV | fast vdd=3.0 | met | extracted | `signoff sim signoff/itadeg.toml enable --corner fast --at vdd=3.0` |
+| enable_threshold_rise | ≤ 2.4 V | 2.07 V | slow vdd=3.6 | met | extracted | `signoff sim signoff/itadeg.toml bias --corner slow --at vdd=3.6` |
+| enable_threshold_fall | ≥ 0.8 V | 1.025 V | slow vdd=3.0 | met | extracted | `signoff sim signoff/itadeg.toml bias --corner slow --at vdd=3.0` |
+| headroom | ≥ 0.1 V | 0.2544 V | slow vcm=1.6 | met | extracted | `signoff sim signoff/itadeg.toml headroom --corner slow --at vcm=1.6` |
 <!-- end of generated part -->
 
 The stretch rows gate nothing.
@@ -101,39 +114,82 @@ The stretch rows gate nothing.
 <!-- generated by doc/datasheet.py from build/signoff/itadeg/spec/values.csv -->
 | Row | Limit | Worst | Where | Status | Source | Command |
 |---|---|---|---|---|---|---|
-| thd_stretch | ≤ -70 dBc | -73.81 dBc | slow vcm=1.0 | met | extracted core | `signoff sim signoff/itadeg.toml thd --corner slow --at vcm=1.0` |
-| dynamic_range | ≥ 62 dB | 65.52 dB | slow_hot | met | extracted core | `signoff sim signoff/itadeg.toml noise --corner slow_hot` |
-| thd_mismatch_stretch | ≤ -70 dBc | -71.64 dBc | slow vcm=1.0 sample 9 | met | extracted core | `signoff sim signoff/itadeg.toml thd --corner slow --at vcm=1.0 --samples 10` |
+| thd_stretch | ≤ -70 dBc | -75.33 dBc | slow vcm=1.0 | met | extracted | `signoff sim signoff/itadeg.toml thd --corner slow --at vcm=1.0` |
+| dynamic_range | ≥ 62 dB | 65.6 dB | slow_hot | met | extracted | `signoff sim signoff/itadeg.toml noise --corner slow_hot` |
+| thd_mismatch_stretch | ≤ -70 dBc | -73.44 dBc | slow vcm=1.0 sample 27 | met | extracted | `signoff sim signoff/itadeg.toml thd --corner slow --at vcm=1.0 --samples 40` |
 <!-- end of generated part -->
 
-The drawn core has a configuration of its own (kind analog), which runs DRC, LVS and extraction and holds its gain from the input difference to the R2 ends, with the other blocks around it.
+## Drawn blocks
 
-<!-- generated by doc/datasheet.py from build/signoff/itadeg_core/spec/values.csv after `signoff run signoff/itadeg_core.toml` -->
+Each block is drawn by a short klayout.db script from the kit's PCells (`layout/itadeg_BLOCK.py`, sharing `layout/drawing.py`) and has a configuration of its own (kind analog), which runs DRC, LVS and extraction and holds one row of that block at the four corners. The areas below are the blocks' own. Their sum is the area of the amplifier before the blocks are assembled.
+
+<!-- generated by doc/datasheet.py from the block GDS files and build/signoff/itadeg_BLOCK/report.json -->
+| Block | Width (µm) | Height (µm) | Area (µm²) | Configuration |
+|---|---|---|---|---|
+| itadeg_core | 151.0 | 127.6 | 19268 | `signoff/itadeg_core.toml` |
+| itadeg_transfer | 97.8 | 117.9 | 11527 | `signoff/itadeg_transfer.toml` |
+| itadeg_cmfb | 136.5 | 123.6 | 16871 | `signoff/itadeg_cmfb.toml` |
+| itadeg_output | 65.0 | 36.2 | 2353 | `signoff/itadeg_output.toml` |
+| itadeg_bias | 56.1 | 76.0 | 4262 | `signoff/itadeg_bias.toml` |
+| total of the blocks | | | 54281 | |
+<!-- end of generated part -->
+
+<!-- generated by doc/datasheet.py from build/signoff/itadeg_BLOCK/spec/values.csv after `signoff run signoff/itadeg_BLOCK.toml` for each block -->
 | Row | Limit | Worst | Where | Status | Source | Command |
 |---|---|---|---|---|---|---|
-| core_gain | 20.26 to 20.86 dB | 20.51 dB | fast | met | extracted core | `signoff sim signoff/itadeg_core.toml core --corner fast` |
+| core_gain | 20.26 to 20.86 dB | 20.5 dB | fast | met | extracted | `signoff sim signoff/itadeg_core.toml core --corner fast` |
+
+| Row | Limit | Worst | Where | Status | Source | Command |
+|---|---|---|---|---|---|---|
+| copy_loss | ≤ 0.01 | 0.005094 | slow | met | extracted | `signoff sim signoff/itadeg_transfer.toml transfer --corner slow` |
+
+| Row | Limit | Worst | Where | Status | Source | Command |
+|---|---|---|---|---|---|---|
+| cmfb_cm_accuracy | ≤ 30 mV | 5.207 mV | fast | met | extracted | `signoff sim signoff/itadeg_cmfb.toml cmerr --corner fast` |
+
+| Row | Limit | Worst | Where | Status | Source | Command |
+|---|---|---|---|---|---|---|
+| output_gain | -0.9 to -0.2 dB | -0.5049 dB | fast | met | extracted | `signoff sim signoff/itadeg_output.toml output --corner fast` |
+
+| Row | Limit | Worst | Where | Status | Source | Command |
+|---|---|---|---|---|---|---|
+| reference_current | 4 to 25 uA | 7.554 uA | slow | met | extracted | `signoff sim signoff/itadeg_bias.toml bias --corner slow` |
 <!-- end of generated part -->
 
-## Start-up and power-down
+The output block's LVS stands in signoff/pending with a reason that starts with "tool:": the sign-off tool stops on the schematic's isolbox, which it does not know as a device of the kit. Its extraction check compares the project's extracted netlist with the schematic instead, and passes.
 
-The bias starts by itself from any supply ramp between 1 µs and 1 ms. The startup bench ramps the supply at each of those rates, toggles EN and dips VDD to 1.5 V, and checks the reference, the start-up injector, the output common mode and the differential output after each event. When EN falls, the reference and every branch stop, OUTP, OUTN, O and G are clamped to VSS, X and F are held low and Y high, so the bridge that stays live on INP and INN drives no current into the amplifier. The powerdown bench holds EN low for 510 µs with the bridge at both ends of the common-mode range and then raises EN. Within 20 µs the reference and the output common mode are back.
+## Start-up, enable and overload
+
+The bias starts by itself from any supply ramp between 1 µs and 1 ms. The startup bench holds 20 mV at the input, ramps the supply at each of those rates, toggles EN and dips VDD to 1.5 V, and checks the reference, the start-up injector and the output common mode after each event. It holds the first settled output against ten times the input and each later one against the first, so a follower loop left stuck by any event shows. When EN falls, the reference and every branch stop, OUTP, OUTN, O and G are clamped to VSS, X and F are held low and Y high, so the bridge that stays live on INP and INN drives no current into the amplifier. The powerdown bench holds EN low for 510 µs with the bridge at both ends of the common-mode range and then raises EN. Within 20 µs the reference and the output common mode are back.
+
+EN is buffered on VDD by a Schmitt trigger whose long input devices keep its own current at VIL to a fraction of a microamp, and a 0.5u/40u pull-down holds an open pin low. It switches on near 1.7 to 2.1 V and off near 1.0 to 1.3 V over the corners and supplies (rows enable_threshold_rise and enable_threshold_fall), so a 3.3 V logic output with VIH of 2.4 V and VIL of 0.8 V drives it at any supply. The enable bench checks both levels and the open pin at VDD 3.0 and 3.6 V: at VIH the gain, supply and output common mode are those of EN at VDD, and at VIL or open the supply stays below 1 µA with both outputs clamped. The pull-down takes a few microamps from the logic that drives EN high.
+
+An input beyond full scale clips the output but leaves the output common mode in place, because the G sinks take the largest current that M2C gives at twice full scale with M7 still on. The overload bench holds twice full scale of each sign.
 
 <!-- generated by doc/datasheet.py from build/signoff/itadeg/spec/values.csv -->
 | Row | Limit | Worst | Where | Status | Source | Command |
 |---|---|---|---|---|---|---|
-| startup | 2 to 40 uA | 7.618 uA | slow tramp=1u | met | extracted core | `signoff sim signoff/itadeg.toml startup --corner slow --at tramp=1u` |
-| startup_injector | ≤ 0.3 V | 0.01291 V | slow tramp=1u | met | extracted core | `signoff sim signoff/itadeg.toml startup --corner slow --at tramp=1u` |
-| startup_cm | ≤ 50 mV | 2.827 mV | slow tramp=1u | met | extracted core | `signoff sim signoff/itadeg.toml startup --corner slow --at tramp=1u` |
-| startup_diff | ≤ 50 mV | 1.869e-6 mV | slow tramp=1u | met | extracted core | `signoff sim signoff/itadeg.toml startup --corner slow --at tramp=1u` |
-| powerdown_output | ≤ 50 mV | 8.034e-4 mV | fast vcm=1.0 | met | extracted core | `signoff sim signoff/itadeg.toml powerdown --corner fast --at vcm=1.0` |
-| powerdown_supply | ≤ 1 uA | 0.02152 uA | fast vcm=1.6 | met | extracted core | `signoff sim signoff/itadeg.toml powerdown --corner fast --at vcm=1.6` |
-| powerdown_wake_bias | 2 to 40 uA | 7.618 uA | slow vcm=1.0 | met | extracted core | `signoff sim signoff/itadeg.toml powerdown --corner slow --at vcm=1.0` |
-| powerdown_wake_cm | ≤ 50 mV | 3.992 mV | slow vcm=1.6 | met | extracted core | `signoff sim signoff/itadeg.toml powerdown --corner slow --at vcm=1.6` |
+| startup | 2 to 40 uA | 7.554 uA | slow tramp=1u | met | extracted | `signoff sim signoff/itadeg.toml startup --corner slow --at tramp=1u` |
+| startup_injector | ≤ 0.3 V | 0.01299 V | slow tramp=1u | met | extracted | `signoff sim signoff/itadeg.toml startup --corner slow --at tramp=1u` |
+| startup_cm | ≤ 50 mV | 5.856 mV | fast tramp=1u | met | extracted | `signoff sim signoff/itadeg.toml startup --corner fast --at tramp=1u` |
+| startup_diff | ≤ 50 mV | 1.323 mV | slow tramp=1u | met | extracted | `signoff sim signoff/itadeg.toml startup --corner slow --at tramp=1u` |
+| powerdown_output | ≤ 50 mV | 8.034e-4 mV | fast vcm=1.0 | met | extracted | `signoff sim signoff/itadeg.toml powerdown --corner fast --at vcm=1.0` |
+| powerdown_supply | ≤ 1 uA | 0.01722 uA | fast vcm=1.0 | met | extracted | `signoff sim signoff/itadeg.toml powerdown --corner fast --at vcm=1.0` |
+| powerdown_wake_bias | 2 to 40 uA | 7.554 uA | slow vcm=1.0 | met | extracted | `signoff sim signoff/itadeg.toml powerdown --corner slow --at vcm=1.0` |
+| powerdown_wake_cm | ≤ 50 mV | 6.604 mV | slow_hot vcm=1.0 | met | extracted | `signoff sim signoff/itadeg.toml powerdown --corner slow_hot --at vcm=1.0` |
+| overload_cm | ≤ 50 mV | 0.592 mV | slow | met | extracted | `signoff sim signoff/itadeg.toml overload --corner slow` |
+| enable_vih_gain | ≤ 0.02 dB | 0 dB | typical vdd=3.0 | met | extracted | `signoff sim signoff/itadeg.toml enable --corner typical --at vdd=3.0` |
+| enable_vih_supply | ≤ 10 uA | 0.661 uA | fast vdd=3.6 | met | extracted | `signoff sim signoff/itadeg.toml enable --corner fast --at vdd=3.6` |
+| enable_vih_cm | ≤ 2 mV | 0 mV | typical vdd=3.0 | met | extracted | `signoff sim signoff/itadeg.toml enable --corner typical --at vdd=3.0` |
+| enable_vil_supply | ≤ 1 uA | 0.216 uA | fast vdd=3.6 | met | extracted | `signoff sim signoff/itadeg.toml enable --corner fast --at vdd=3.6` |
+| enable_vil_output | ≤ 50 mV | 8.12e-4 mV | fast vdd=3.0 | met | extracted | `signoff sim signoff/itadeg.toml enable --corner fast --at vdd=3.0` |
+| enable_open_supply | ≤ 1 uA | 0.01722 uA | fast vdd=3.6 | met | extracted | `signoff sim signoff/itadeg.toml enable --corner fast --at vdd=3.6` |
+| enable_open_output | ≤ 50 mV | 8.12e-4 mV | fast vdd=3.0 | met | extracted | `signoff sim signoff/itadeg.toml enable --corner fast --at vdd=3.0` |
 <!-- end of generated part -->
 
 ## Crossings
 
-The specification's ranges also allow fast devices in the cold and slow devices at high supply, which none of the four corners covers. `make crossings` runs the shortest bench of each block there, with the extracted core, and ten mismatch samples for the output common mode. The reference_current row comes from the bias block alone (schematic). The THD run at the crossings uses input common mode 1.0 V, the worst level at the corners.
+The specification's ranges also allow fast devices in the cold and slow devices at high supply, which none of the four corners covers. `make crossings` runs the shortest bench of each block there, with the extracted blocks, and ten mismatch samples for the output common mode. The THD run at the crossings uses input common mode 1.0 V, the worst level at the corners.
 
 | Crossing | Process | VDD | Temperature | Passives |
 |---|---|---|---|---|
@@ -145,41 +201,51 @@ The specification's ranges also allow fast devices in the cold and slow devices 
 <!-- generated by doc/datasheet.py from build/signoff/crossings, crossings_cmerr and crossings_thd after `make crossings` -->
 | Row | Limit | ff_cold_high | ff_cold_low | ff_hot_low | ss_cold_high | Status |
 |---|---|---|---|---|---|---|
-| function_typical | 19.5 to 20.5 dB | 19.97 | 19.96 | 19.99 | 20.03 | met |
-| function | 19.5 to 20.5 dB | 19.97 | 19.96 | 19.99 | 20.03 | met |
-| thd | ≤ -60 dBc | -74.64 | -73.26 | -78.77 | -78.76 | met |
-| stability_fvf_p | ≥ 55 deg | 71.71 | 71.97 | 72.97 | 71.4 | met |
-| stability_fvf_n | ≥ 55 deg | 71.94 | 72.19 | 73.17 | 71.62 | met |
-| stability_cm | ≥ 55 deg | 88.55 | 89.18 | 86.31 | 85.54 | met |
-| startup | 2 to 40 uA | 7.641 | 7.39 | 13.65 | 10.68 | met |
-| transfer_gds | ≤ 0.01 | 0.00726 | 0.00751 | 0.005678 | 0.006705 | met |
-| startup_injector | ≤ 0.3 V | 0.02242 | 0.01504 | 0.008232 | 0.01575 | met |
-| startup_cm | ≤ 50 mV | 2.474 | 2.619 | 0.5188 | 1.585 | met |
-| startup_diff | ≤ 50 mV | 1.893e-6 | 1.761e-6 | 1.49e-6 | 1.675e-6 | met |
-| cm_loop_grounded | ≥ 55 deg | 79.82 | 80.81 | 79.24 | 76.9 | met |
-| cm_accuracy | ≤ 30 mV | 10.85 | 11.1 | 8.651 | 10.17 | met |
-| stability_fvf_pair_cm | ≥ 55 deg | 62.44 | 62.49 | 62.84 | 62.03 | met |
-| stability_fvf_pair_dm | ≥ 55 deg | 74.03 | 74.26 | 74.72 | 73.29 | met |
-| powerdown_output | ≤ 50 mV | 1.212e-5 | 1.006e-5 | 8.12e-4 | 1.259e-5 | met |
-| powerdown_supply | ≤ 1 uA | 0.003524 | 0.002229 | 0.01434 | 0.002282 | met |
-| powerdown_wake_bias | 2 to 40 uA | 7.641 | 7.39 | 13.65 | 10.68 | met |
-| powerdown_wake_cm | ≤ 50 mV | 3.09 | 3.588 | 1.706 | 2.352 | met |
-| reference_current | 4 to 25 uA | 7.641 | 7.39 | 13.65 | 10.68 | met |
+| function_typical | 19.5 to 20.5 dB | 19.96 | 19.95 | 19.98 | 20.02 | met |
+| function | 19.5 to 20.5 dB | 19.96 | 19.95 | 19.98 | 20.02 | met |
+| thd | ≤ -60 dBc | -76.54 | -75 | -79.49 | -80.54 | met |
+| stability_fvf_p | ≥ 55 deg | 77.73 | 77.93 | 78.85 | 77.67 | met |
+| stability_fvf_n | ≥ 55 deg | 77.83 | 78.02 | 78.94 | 77.77 | met |
+| stability_cm | ≥ 55 deg | 87.66 | 88.27 | 85.01 | 84.42 | met |
+| startup | 2 to 40 uA | 7.579 | 7.33 | 13.53 | 10.57 | met |
+| transfer_copy | ≤ 0.01 | 0.005197 | 0.005288 | 0.004075 | 0.00478 | met |
+| startup_injector | ≤ 0.3 V | 0.02256 | 0.01513 | 0.008278 | 0.01586 | met |
+| startup_cm | ≤ 50 mV | 0.3852 | 0.5586 | 5.473 | 0.7931 | met |
+| startup_diff | ≤ 50 mV | 0.8784 | 1.129 | 0.3551 | 0.466 | met |
+| cm_loop_grounded | ≥ 55 deg | 79.55 | 80.48 | 78.36 | 76.45 | met |
+| cm_accuracy | ≤ 30 mV | 5.103 | 5.225 | 9.163 | 4.388 | met |
+| stability_fvf_pair_cm | ≥ 55 deg | 69.24 | 69.25 | 69.6 | 69.02 | met |
+| stability_fvf_pair_dm | ≥ 55 deg | 78.73 | 78.87 | 79.31 | 78.36 | met |
+| powerdown_output | ≤ 50 mV | 1.148e-5 | 9.619e-6 | 8.12e-4 | 1.236e-5 | met |
+| powerdown_supply | ≤ 1 uA | 0.00308 | 0.002111 | 0.01232 | 0.002279 | met |
+| powerdown_wake_bias | 2 to 40 uA | 7.579 | 7.33 | 13.53 | 10.57 | met |
+| powerdown_wake_cm | ≤ 50 mV | 0.8322 | 1.314 | 6.382 | 1.235 | met |
+| reference_current | 4 to 25 uA | 7.579 | 7.33 | 13.53 | 10.57 | met |
+| enable_threshold_rise | ≤ 2.4 V | 2.041 | 2.041 | 2.034 | 2.07 | met |
+| enable_threshold_fall | ≥ 0.8 V | 1.043 | 1.043 | 1.049 | 1.025 | met |
 <!-- end of generated part -->
 
 ## Plots
 
-All four plots come from the typical corner of the sign-off run with the extracted core. `make datasheet` draws them with `doc/plots.py` from the records that the ac, thd and noise benches write.
+The gain, spectrum and noise plots come from the typical corner of the sign-off run with the extracted blocks. `make datasheet` draws them with `doc/plots.py` from the records that the ac, thd and noise benches write, and the layout pictures with `layout/plot_blocks.py` from the GDS files.
 
 ![Differential gain against frequency](gain.png)
 
 ![Output spectrum of the THD run at 1 Vpp](thd_spectrum.png)
 
-The input-referred noise is flat at 15.5 nV/√Hz above a few hundred kilohertz and rises as 1/f below its corner at 31 kHz, where flicker and white noise carry equal power. A bridge signal sits near DC, where flicker noise of the input PMOS and the sinks dominates. If you need the noise at 10 Hz, take it from this spectrum and not from the white figure of the model.
+The input-referred noise is flat at 15.5 nV/√Hz above a few hundred kilohertz and rises as 1/f below its corner at 30 kHz, where flicker and white noise carry equal power. A bridge signal sits near DC, where flicker noise of the input PMOS and the sinks dominates: integrated from 0.1 to 10 Hz the input noise is 8.2 µV rms at typical and 10.0 µV rms at slow_hot (noise bench, `.noise` from 0.1 Hz, extracted). If you need the noise at low frequency, take it from this spectrum and not from the white figure of the model. A sampling ADC folds the whole noise band into its own, so the snr_wideband row above integrates the output noise from 1 kHz to 500 MHz; the bandwidth capacitors across OP and ON hold it at or above 56 dB.
 
 ![Input-referred noise density from 100 Hz to 10 MHz](noise.png)
 
 ![Layout of itadeg_core](itadeg_core_layout.png)
+
+![Layout of itadeg_transfer](itadeg_transfer_layout.png)
+
+![Layout of itadeg_cmfb](itadeg_cmfb_layout.png)
+
+![Layout of itadeg_output](itadeg_output_layout.png)
+
+![Layout of itadeg_bias](itadeg_bias_layout.png)
 
 ## SystemVerilog model
 
@@ -201,10 +267,10 @@ The model bench (`make model CORNER=...`, or `signoff sim signoff/itadeg.toml mo
 <!-- generated by doc/datasheet.py from the model bench's runs of the sign-off -->
 | Corner | Gain (dB) | Pole (MHz) | a3 (V/V³) | Offset (µV) | Noise (nV/√Hz) | Model THD (dBc) | Transistor THD (dBc) | Distance (dB) |
 |---|---|---|---|---|---|---|---|---|
-| typical | 19.985 | 28.31 | -2.038 | 0.000 | 17.53 | -77.88 | -77.82 | 0.06 |
-| slow | 19.960 | 27.53 | -3.205 | 0.000 | 15.82 | -73.92 | -73.83 | 0.09 |
-| fast | 20.003 | 29.77 | -1.388 | 0.000 | 19.20 | -81.24 | -81.20 | 0.04 |
-| slow_hot | 19.992 | 28.52 | -1.886 | 0.000 | 19.44 | -78.56 | -78.49 | 0.07 |
+| typical | 19.973 | 4.22 | -1.724 | 0.000 | 17.51 | -79.32 | -79.25 | 0.07 |
+| slow | 19.943 | 3.66 | -2.690 | 0.000 | 15.80 | -75.43 | -75.34 | 0.09 |
+| fast | 19.994 | 4.92 | -1.208 | -0.001 | 19.16 | -82.43 | -82.38 | 0.05 |
+| slow_hot | 19.978 | 4.90 | -1.785 | 0.000 | 19.40 | -79.03 | -78.94 | 0.08 |
 <!-- end of generated part -->
 
 The model's THD against output amplitude, swept with the typical fit in Icarus by `model/thd_sweep.py`, is a model figure. Such a sweep on the transistors is too long for CI. The cubic was fitted over ±50 mV of input, so the sweep stops at the 1 Vpp full scale. Above it the model knows nothing of the overload of R1 and M2.
@@ -212,14 +278,14 @@ The model's THD against output amplitude, swept with the typical fit in Icarus b
 <!-- generated by doc/datasheet.py from build/datasheet/model_thd_amplitude.csv from model/thd_sweep.py -->
 | Output (Vpp) | THD (dBc) |
 |---|---|
-| 0.05 | -129.9 |
-| 0.10 | -117.9 |
-| 0.20 | -105.8 |
-| 0.30 | -98.8 |
-| 0.50 | -89.9 |
-| 0.70 | -84.0 |
-| 0.85 | -80.7 |
-| 1.00 | -77.8 |
+| 0.05 | -131.3 |
+| 0.10 | -119.3 |
+| 0.20 | -107.2 |
+| 0.30 | -100.2 |
+| 0.50 | -91.3 |
+| 0.70 | -85.5 |
+| 0.85 | -82.1 |
+| 1.00 | -79.3 |
 <!-- end of generated part -->
 
 ![Model THD against output amplitude](model_thd_amplitude.png)
@@ -227,7 +293,7 @@ The model's THD against output amplitude, swept with the typical fit in Icarus b
 <!-- generated by doc/datasheet.py from `signoff sim signoff/itadeg.toml blocks --corner typical --schematic` and doc/handcalc.py -->
 ## Block hand calculations
 
-The tables below set each block's simulated figures against square-law and small-signal hand calculations at the typical corner (tt, 3.3 V, 27 C) with both inputs at 1.3 V, on the P side where the sides are alike. Hand values use the design currents of the cells and the process parameters below, and the ratio column is hand over simulated. The simulated values come from `signoff sim signoff/itadeg.toml blocks --corner typical --schematic`, schematic, with the supply current at 1.02 mA.
+The tables below set each block's simulated figures against square-law and small-signal hand calculations at the typical corner (tt, 3.3 V, 27 C) with both inputs at 1.3 V, on the P side where the sides are alike. Hand values use the design currents of the cells and the process parameters below, and the ratio column is hand over simulated. The simulated values come from `signoff sim signoff/itadeg.toml blocks --corner typical --schematic`, schematic, with the supply current at 1.07 mA.
 
 | parameter | value | source |
 |---|---|---|
@@ -236,7 +302,7 @@ The tables below set each block's simulated figures against square-law and small
 | VTN, VTP | 0.69 V, −0.70 V | SG13G2 Process Specification, 2.4 and 2.5, long channel |
 | λ, HV NMOS, L = 1, 2, 4 µm | 0.07, 0.036, 0.0185 V⁻¹ | one-device characterisation of the kit's models, W = 10 µm, VDS = 1 V |
 | λ(sink), HV NMOS, L = 4 µm | 0.031 V⁻¹ | one-device characterisation of the kit's models, W = 10 µm, VDS = 0.6 V |
-| λ, HV PMOS, L = 1, 2 µm | 0.0113, 0.0058 V⁻¹ | one-device characterisation of the kit's models, W = 10 µm, VSD = 1 V |
+| λ, HV PMOS, L = 1, 2, 3 µm | 0.0113, 0.0058, 0.00446 V⁻¹ | one-device characterisation of the kit's models, W = 10 µm, VSD = 1 V |
 | η = gmb/gm, HV NMOS | 0.3 | one-device characterisation of the kit's models, W = 10 µm, VSB = 0 |
 | rppd sheet and end resistance | 260 Ω/sq, 35 Ω·µm | SG13G2 Process Specification, 2.8 |
 
@@ -244,29 +310,29 @@ The tables below set each block's simulated figures against square-law and small
 
 | quantity | equation | hand | simulated | ratio |
 |---|---|---|---|---|
-| MIP current, both halves | I4 − I5 | 80 µA | 85.6 µA | 0.93 |
-| gm1 of MIP, both halves | √(2·k'p·W/L·I1), W/L = 400 | 1.27 mS | 1.11 mS | 1.15 |
+| MIP current, both halves | I4 − I5 | 80 µA | 84.9 µA | 0.94 |
+| gm1 of MIP, both halves | √(2·k'p·W/L·I1), W/L = 400 | 1.27 mS | 1.1 mS | 1.15 |
 | VSG of MIP | \|VTP\| + √(2·I1/(k'p·W/L)) | 826 mV | 727 mV | 1.14 |
-| Conductance at X, loop open | gm1 + gds2 + 1/R1, R1 = 2.02 kΩ | 1.77 mS | 1.6 mS | 1.10 |
-| Conductance at Y, loop open | gds5 + gds3·gds4/((1+η)·gm3) | 134 nS | 166 nS | 0.81 |
-| Follower loop gain | a·gm2/(gX·gY), a = gm1·(fold transfer) | 3680 (71.3 dB) | 2820 (69.0 dB) | 1.30 |
-| Impedance at X, loop closed | 1/(gX·(1 + T)) | 154 mΩ | 221 mΩ | 0.70 |
+| Conductance at X, loop open | gm1 + gds2 + 1/R1, R1 = 2.02 kΩ | 1.77 mS | 1.6 mS | 1.11 |
+| Conductance at Y, loop open | gds5 + gds3·gds4/((1+η)·gm3) | 134 nS | 155 nS | 0.87 |
+| Follower loop gain | a·gm2/(gX·gY), a = gm1·(fold transfer) | 3010 (69.6 dB) | 2500 (68.0 dB) | 1.20 |
+| Impedance at X, loop closed | 1/(gX·(1 + T)) | 188 mΩ | 250 mΩ | 0.75 |
 
-The loop gain carries the square law's excess in gm1 and the λ estimate's shortfall at Y, which act in the same direction. The impedance at X follows the loop gain, so it carries the same error.
+The impedance at X follows the loop gain, so it carries the same error.
 
 ### Fold and copy (itadeg_core, P side)
 
 | quantity | equation | hand | simulated | ratio |
 |---|---|---|---|---|
-| M4 sink current into F | (W/L)4/(W/L)MN5 · 20 µA | 100 µA | 105 µA | 0.95 |
-| gds4 | λ(sink)·I4 | 3.1 µS | 3.61 µS | 0.86 |
-| M3 current, F to Y | I5, two bias units | 20 µA | 19.5 µA | 1.03 |
-| gm3 | √(2·k'n·W/L·I3) | 189 µS | 180 µS | 1.05 |
+| M4 sink current into F | (W/L)4/(W/L)MN5 · 20 µA | 100 µA | 104 µA | 0.96 |
+| gds4 | λ(sink)·I4 | 3.1 µS | 3.58 µS | 0.87 |
+| M3 current, F to Y | I5, two bias units | 20 µA | 19.3 µA | 1.04 |
+| gm3 | √(2·k'n·W/L·I3) | 189 µS | 179 µS | 1.05 |
 | Fold transfer a/gm1 | (1+η)·gm3/((1+η)·gm3 + gds4 + gds1) | 0.9839 | 0.9806 | 1.00 |
-| gm2 of the shunt M2 | √(2·k'p·W/L·I1) | 696 µS | 690 µS | 1.01 |
-| M2C current into G | I1·(1 + λ·VSD2C)/(1 + λ·VSD2) | 80.7 µA | 86 µA | 0.94 |
-| Copy ratio M2C/M2 | (1 + λ·VSD2C)/(1 + λ·VSD2) | 1.009 | 1.005 | 1.00 |
-| Copy error | copy ratio − 1 | 0.879 % | 0.484 % | 1.82 |
+| gm2 of the shunt M2 | √(2·k'p·W/L·I1) | 568 µS | 571 µS | 0.99 |
+| M2C current into G | I1·(1 + λ·VSD2C)/(1 + λ·VSD2) | 80.5 µA | 85.2 µA | 0.95 |
+| Copy ratio M2C/M2 | (1 + λ·VSD2C)/(1 + λ·VSD2) | 1.007 | 1.003 | 1.00 |
+| Copy error | copy ratio − 1 | 0.677 % | 0.333 % | 2.03 |
 
 λ of the 2 µm PMOS falls with VSD and M2C sits at 2.7 V, so λ taken at 1 V overstates the copy error, which is under 1% either way.
 
@@ -274,11 +340,11 @@ The loop gain carries the square law's excess in gm1 and the λ estimate's short
 
 | quantity | equation | hand | simulated | ratio |
 |---|---|---|---|---|
-| M7 current, G to O | I8, six bias units | 60 µA | 58.6 µA | 1.02 |
-| gm7 | √(2·k'n·W/L·I7) | 800 µS | 704 µS | 1.14 |
-| gds6 + gds6c | λ(sink)·(I6 + I6C) | 4.34 µS | 4.55 µS | 0.95 |
-| Loss at G, (gds6 + gds6c)/gm7 | λ(sink)·(I6 + I6C)/gm7 | 0.00542 | 0.00646 | 0.84 |
-| Fraction of signal current reaching O | (1+η)·gm7/((1+η)·gm7 + gds6 + gds6c + gds2c) | 0.9954 | 0.9945 | 1.00 |
+| M7 current, G to O | I8, six bias units | 80 µA | 77.4 µA | 1.03 |
+| gm7 | √(2·k'n·W/L·I7) | 1.07 mS | 934 µS | 1.14 |
+| gds6 + gds6c | λ(sink)·(I6 + I6C) | 4.96 µS | 5.11 µS | 0.97 |
+| Loss at G, (gds6 + gds6c)/gm7 | λ(sink)·(I6 + I6C)/gm7 | 0.00465 | 0.00547 | 0.85 |
+| Fraction of signal current reaching O | (1+η)·gm7/((1+η)·gm7 + gds6 + gds6c + gds2c) | 0.9962 | 0.9955 | 1.00 |
 
 ### Output follower (itadeg_output)
 
@@ -286,24 +352,24 @@ MF1 and MF2 sit in isolated p-wells (isolbox) with the body tied to the source, 
 
 | quantity | equation | hand | simulated | ratio |
 |---|---|---|---|---|
-| MF current | 20 bias units | 200 µA | 198 µA | 1.01 |
-| gm of MF | √(2·k'n·W/L·IF) | 2.31 mS | 2.11 mS | 1.10 |
-| gds at OUT, MF and MF3 | (λ(1 µm) + λ(2 µm))·IF | 21.2 µS | 23.1 µS | 0.92 |
-| A_OUT, body on source | gm/(gm + gds + GL), GL = 110 µS | 0.9463 | 0.9405 | 1.01 |
-| A_OUT if gmb counted (textbook) | gm/(gm + gmb + gds + GL), gmb = η·gm | 0.7371 | 0.7375 | 1.00 |
+| MF current | 20 bias units | 200 µA | 196 µA | 1.02 |
+| gm of MF | √(2·k'n·W/L·IF) | 2.31 mS | 2.09 mS | 1.10 |
+| gds at OUT, MF and MF3 | (λ(1 µm) + λ(2 µm))·IF | 21.2 µS | 22.9 µS | 0.92 |
+| A_OUT, body on source | gm/(gm + gds + GL), GL = 110 µS | 0.9463 | 0.9402 | 1.01 |
+| A_OUT with gmb at VSB = 0 counted (textbook) | gm/(gm + gmb + gds + GL), gmb = η·gm | 0.7371 | 0.7374 | 1.00 |
 | Gain the gmb term would cost | 20·log10(A_textbook/A) | -2.17 dB | -2.11 dB | 1.03 |
 
 ### Output common-mode loop (itadeg_cmfb)
 
 | quantity | equation | hand | simulated | ratio |
 |---|---|---|---|---|
-| Sense pair current, each side | tail/2, one bias unit | 10 µA | 9.66 µA | 1.04 |
-| gm of the sense pair | √(2·k'p·W/L·IC) | 71 µS | 68.4 µS | 1.04 |
-| gm6c | √(2·k'n·W/L·I6C) | 292 µS | 274 µS | 1.07 |
-| Impedance at VCMFB | RL + 1/gmR, gmR = gm6c | 7.13 kΩ | 7.28 kΩ | 0.98 |
-| CM loop gain | gmC·Z_VCMFB·gm6c·(fraction at O)·A_cm/gO, gO = gds8 + gds7·(gds6 + gds6c + gds2c)/((1+η)·gm7) | 396 (51.9 dB) | 505 (54.1 dB) | 0.78 |
-| VCMFB − VR | ΔIG/gm6c, ΔIG from λ of each current at G against its reference | 2.88 mV | 837 µV | 3.44 |
-| Static error, output CM − VCMREF | (λn + λp)·(VR − VDM)·IC/gmC + (VCMFB − VR)/(RL·gmC) | 10.2 mV | 2.66 mV | 3.85 |
+| Sense pair current, each side | tail/2, one bias unit | 10 µA | 9.69 µA | 1.03 |
+| gm of the sense pair | √(2·k'p·W/L·IC) | 71 µS | 68.5 µS | 1.04 |
+| gm6c | √(2·k'n·W/L·I6C) | 438 µS | 409 µS | 1.07 |
+| Impedance at VCMFB | RL + 1/gmR, gmR = gm6c | 4.69 kΩ | 4.81 kΩ | 0.97 |
+| CM loop gain | gmC·Z_VCMFB·gm6c·(fraction at O)·A_cm/gO, gO = gds8 + gds7·(gds6 + gds6c + gds2c)/((1+η)·gm7) | 296 (49.4 dB) | 385 (51.7 dB) | 0.77 |
+| VCMFB − VR | ΔIG/gm6c, ΔIG from λ of each current at G against its reference | 1.83 mV | 21.1 µV | 86.62 |
+| Static error, output CM − VCMREF | (λn + λp)·(VR − VDM)·IC/gmC + (VCMFB − VR)/(RL·gmC) | 10 mV | -542 µV | -18.48 |
 
 gO is mostly gds8, taken from λ at 1 V, while M8 runs at 1.5 V where its gds is about two thirds of that. ΔIG is a difference of near-equal currents of about 100 µA, so the λ estimates leave only its sign and size.
 
@@ -311,9 +377,9 @@ gO is mostly gds8, taken from λ at 1 V, while M8 runs at 1.5 V where its gds is
 
 | quantity | equation | hand | simulated | ratio |
 |---|---|---|---|---|
-| RB | 48 squares of rppd | 12.6 kΩ | 12.4 kΩ | 1.01 |
-| Reference current | 2·(1 − 1/√K)²/(k'n·W/L·RB²·(1+η)²), K = 4 | 7.04 µA | 9.79 µA | 0.72 |
-| gm of MN1 | 2·(1 − 1/√K)/((1+η)·RB) | 61.3 µS | 69.6 µS | 0.88 |
+| RB | 48 squares of rppd | 12.6 kΩ | 12.5 kΩ | 1.01 |
+| Reference current | 2·(1 − 1/√K)²/(k'n·W/L·RB²·(1+η)²), K = 4 | 7.04 µA | 9.71 µA | 0.72 |
+| gm of MN1 | 2·(1 − 1/√K)/((1+η)·RB) | 61.3 µS | 69.2 µS | 0.89 |
 | gm of MN1 against 1/RB | 2·(1 − 1/√K)/(1+η) | 0.769 | 0.863 | 0.89 |
 
 MN2 runs at 0.8 µA/sq, in moderate inversion, where the 1:4 density ratio gives less VGS difference than the square law, so the simulated loop settles at a higher current.
@@ -328,6 +394,6 @@ Flipped-voltage-follower current feedback comes from low-voltage bulk CMOS at 1.
 
 **Wells tied to the sources.** Each input half sits in its own n-well tied to its source X. With the well on VDD, as in a shared-well layout, the body bench reads VSG of 1.17 V at input CM 1.0 V and 1.01 V at 1.6 V, against 0.72 V with the well on the source at every CM. The extra 0.3 to 0.45 V would push X above the headroom of M2 at the top of the CM range, and its CM dependence would move the follower's operating point over the range.
 
-**Isolated output followers.** MF1 and MF2 sit in isolated p-wells (isolbox) with the body on the source. With the body on the substrate, the body bench reads gmb/gm = 0.21 and 221 mV more VGS, which would close the output headroom at 3.0 V. The follower body fault of the sign-off run (the bodies of MF1 and MF2 moved to VSS) drops the fitted gain to 18.33 dB at slow_hot, against 19.99 dB as built at the same corner (model bench, fitted on the extracted core).
+**Isolated output followers.** MF1 and MF2 sit in isolated p-wells (isolbox) with the body on the source. With the body on the substrate, the body bench reads gmb/gm = 0.21 and 221 mV more VGS, which would close the output headroom at 3.0 V. Simulated into the ADC load at its own source voltage, one follower gives 0.944 V/V with the body on the source and 0.790 V/V with it on the substrate, -1.55 dB.
 
-**Tracking cascode bias.** The constant-gm reference holds gm near 1/RB, so currents move with 1/(β·RB²) and overdrives with 1/(β·RB). Over the four corners the sinks' overdrive moves by about 0.6 to 1.7 times its typical value (hand calculation from the mobility and rppd spread). A fixed gate on M3 and M7 would either push the sinks into triode at slow_hot or waste F's and G's headroom at slow. VBN2 and VBN3 come from replica sinks with diode-connected common-gate devices, so F follows the sink's saturation voltage: the bias bench reads F = 0.47 V at slow and 0.73 V at slow_hot (`signoff run signoff/itadeg.toml`, bias bench, schematic of the bias block with its replica loads).
+**Tracking cascode bias.** The constant-gm reference holds gm near 1/RB, so currents move with 1/(β·RB²) and overdrives with 1/(β·RB). Over the four corners the sinks' overdrive moves by about 0.6 to 1.7 times its typical value (hand calculation from the mobility and rppd spread). A fixed gate on M3 and M7 would either push the sinks into triode at slow_hot or waste F's and G's headroom at slow. VBN2 and VBN3 come from replica sinks with diode-connected common-gate devices, so F follows the sink's saturation voltage: the bias bench reads F = 0.46 V at slow and 0.72 V at slow_hot (`signoff run signoff/itadeg.toml`, bias bench, extracted blocks).
