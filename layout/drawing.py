@@ -205,3 +205,9 @@ def track(sheet, net, y, x1, x2, layer="Metal4", width=WIRE):
 
 def via_at(sheet, net, x, y, low, high, width=WIRE, height=WIRE):
     sheet.stack(net, x - width / 2, y - height / 2, x + width / 2, y + height / 2, low, high)
+
+
+def rppd_head(sheet, net, x, y, width, length, side):
+    """Metal1 over the contacts at one end of an rppd unit drawn at (x, y) with b = 0."""
+    low, high = (length + 0.13, length + 0.43) if side == "top" else (-0.43, -0.13)
+    return sheet.box("Metal1", x + 0.02, y + low, x + width - 0.02, y + high, net)

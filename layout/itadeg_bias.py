@@ -3,7 +3,7 @@
 import os
 
 import drawing
-from drawing import Mos, Sheet, STRIP, WIRE, gate_bar, lane, tap, track, via_at
+from drawing import Mos, Sheet, STRIP, WIRE, gate_bar, lane, rppd_head, tap, track, via_at
 
 drawing.load_kit("itadeg_bias")
 
@@ -126,10 +126,7 @@ def unit_centre(position):
 
 
 def head(sheet, position, side, net):
-    length = UNIT_LENGTH[STRINGS[position]]
-    x = RES_X + position * RES_PITCH
-    low, high = (length + 0.13, length + 0.43) if side == "top" else (-0.43, -0.13)
-    return sheet.box("Metal1", x + 0.02, RES_Y + low, x + 0.98, RES_Y + high, net)
+    return rppd_head(sheet, net, RES_X + position * RES_PITCH, RES_Y, 1.0, UNIT_LENGTH[STRINGS[position]], side)
 
 
 def riser(sheet, position, side, net, y):

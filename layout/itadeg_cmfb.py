@@ -3,7 +3,7 @@
 import os
 
 import drawing
-from drawing import Mos, Sheet, STRIP, WIRE, gate_bar, lane, tap, track, via_at
+from drawing import Mos, Sheet, STRIP, WIRE, gate_bar, lane, rppd_head, tap, track, via_at
 
 drawing.load_kit("itadeg_cmfb")
 
@@ -41,9 +41,7 @@ def unit_centre(x0, position):
 
 
 def head(sheet, x0, length, position, side, net):
-    x = x0 + position * PITCH
-    low, high = (length + 0.13, length + 0.43) if side == "top" else (-0.43, -0.13)
-    return sheet.box("Metal1", x + 0.02, RES_Y + low, x + 0.98, RES_Y + high, net)
+    return rppd_head(sheet, net, x0 + position * PITCH, RES_Y, UNIT, length, side)
 
 
 def level_y(length, side, level):

@@ -3,7 +3,7 @@
 import os
 
 import drawing
-from drawing import Mos, Sheet, STRIP, WIRE, activ_width, gate_bar, lane, tap, track, via_at
+from drawing import Mos, Sheet, STRIP, WIRE, activ_width, gate_bar, lane, rppd_head, tap, track, via_at
 
 drawing.load_kit("itadeg_core")
 
@@ -270,9 +270,7 @@ def resistor_array(sheet):
     sheet.box("SalBlock", first - 0.2, y, last + 0.2, y + 4.9)
 
     def head(position, where, net):
-        x = unit_x(position)
-        low, high = HEAD_TOP if where == "top" else HEAD_BOTTOM
-        return sheet.box("Metal1", x + 0.02, y + low, x + 1.98, y + high, net)
+        return rppd_head(sheet, net, unit_x(position), y, 2.0, 4.9, where)
 
     # link the R2 chains, alternating top and bottom, P tracks nearer the units
     r2p, r2n = chains()
