@@ -425,6 +425,46 @@ crossover slightly low. The extraction is signoff's own and is not changed.
 - The kit's KLayout LVS deck leaves each isolbox's nBuLay terminal on a net of
   its own, because the PCell's diode marker keeps the n-well ring out of the
   ties. The output block's extraction traces each ring to its metal net.
+- The transfer block's sink row, redrawn for six M6C units with 12 um fingers
+  throughout, first left the M6p drains open in LVS, because the G tracks ended
+  at the pin lanes short of the drain lanes; the tracks now run out to them.
+- With M6 in 12 um fingers against the 30 um fingers of M4 in the core, the
+  narrow-width difference made M6 take a little more than M4 gives, and the
+  output CM at rest moved from 1.5 to 7.4 mV at typical (`signoff sim
+  signoff/itadeg.toml cmerr --corner typical --samples 0`, extracted blocks).
+  M6 is now drawn in 30 um fingers like M4 (M6C in 18 um fingers), which
+  brought it back to 1.8 mV and the block from 168 to 98 um wide.
+- In that redraw the GP lanes of M6p and M7 landed 0.07 um apart on the GP
+  track, and their Via3 cuts merged into shapes that failed V3.a and V3.b. M7
+  now sits where its lane lies exactly over the M6p drain lane.
+- The bias block's first LVS left VBN2 and VBN3 open, because their lanes
+  landed at the gate-bar height of the 6 um devices while the 5 um replica
+  diodes sit lower; each lane now lands on its own bar. DRC then found pSD.b
+  and Gat.b 0.2 um short between the PMOS stack and the row above (the row
+  moved up 0.3 um), and M2.d on via stacks over the 0.5 um strips of the long
+  Schmitt and pull-down devices (the Metal2 was widened).
+
+## Time step at the cold corner in the bias bench
+
+While the bias block was drawn, the bias bench at slow stopped once with
+"timestep too small" in the output block's isolation-box diode
+(xoutput.xiso1), at the moment the EN ramp switched the Schmitt trigger. With
+the block's extracted capacitances scaled by 0.9 to 1.1 it stopped in 2 of 22
+runs, and the schematic block with its former wire loads never did. The drawn
+block as committed runs at every corner and both supply ends (`signoff sim
+signoff/itadeg.toml bias --corner slow`, extracted blocks). No cause in the
+circuit was found, so this stays a numerical sensitivity of the isolbox model
+at -40 C that a change of any block's netlist can bring back.
+
+## Datasheet generator on the drawn blocks
+
+The generator first read the output block as a schematic, because its
+extracted netlist carries a title line ("* itadeg_output") after signoff's
+header ("* itadeg_output, extracted by the project"), and the later line
+replaced the earlier one. A block now counts as extracted when any of its
+header lines says so, with a test of that case. It also judged the block
+configurations by all five blocks, while each of their runs holds only its own
+block as a netlist; each block's rows are now tagged by that block alone.
 
 ## THD record length
 
