@@ -319,10 +319,15 @@ def measure(folder):
     run_model(parameters, folder, record)
     model = thd_fft.thd(*thd_fft.read_record(record))
 
+    # the model as it ships: its header values, noise off, with the same stimulus
+    record = os.path.join(folder, "model_header_out.txt")
+    run_model({"HEADER": 1, "NOISE": 0, "VCM": VCM, "VDD": parameters["VDD"]}, folder, record)
+    shipped = thd_fft.thd(*thd_fft.read_record(record))
+
     simulate("thd", thd_deck(), folder)
     transistor = thd_fft.thd(*thd_fft.read_record(os.path.join(folder, thd_fft.RECORD_NAME)))
 
-    return static, pole, noise, model, transistor
+    return static, pole, noise, model, shipped, transistor
 
 
 def main():
@@ -332,8 +337,9 @@ def main():
         return 2
 
     try:
-        static, pole, noise, model, transistor = measure(folder)
+        static, pole, noise, model, shipped, transistor = measure(folder)
         delta = thd_delta(model["thd_dbc"], transistor["thd_dbc"])
+        header_delta = thd_delta(shipped["thd_dbc"], transistor["thd_dbc"])
     except (FitError, thd_fft.RecordError, subprocess.SubprocessError, OSError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
@@ -347,6 +353,8 @@ def main():
     print(f"thd_dbc = {model['thd_dbc']:.3f}")
     print(f"thd_transistor_dbc = {transistor['thd_dbc']:.3f}")
     print(f"thd_delta_db = {delta:.3f}")
+    print(f"thd_header_dbc = {shipped['thd_dbc']:.3f}")
+    print(f"thd_header_delta_db = {header_delta:.3f}")
     return 0
 
 

@@ -12,6 +12,7 @@ module tb_itadeg;
   parameter real VN      = 17.5e-9;
   parameter integer NOISE = 0;
   parameter integer SEED  = 1;
+  parameter integer HEADER = 0;
 
   // stimulus as in the thd bench: each leg moves by VD/4, so the difference peaks at VD/2
   parameter real VDD      = 3.3;
@@ -37,13 +38,25 @@ module tb_itadeg;
   integer record;
   string record_name;
 
-  itadeg #(
-    .GAIN(GAIN), .A3(A3), .VOS(VOS), .POLE_HZ(POLE_HZ), .VN(VN),
-    .STEP_NS(STEP_NS), .NOISE(NOISE), .SEED(SEED)
-  ) dut (
-    .VDD(vdd_pin), .VSS(vss_pin), .INP(inp), .INN(inn), .EN(en),
-    .OUTP(outp), .OUTN(outn)
-  );
+  // HEADER 1 keeps the model's own header values of GAIN, A3, VOS, POLE_HZ and VN
+  generate
+    if (HEADER != 0) begin : shipped
+      itadeg #(
+        .STEP_NS(STEP_NS), .NOISE(NOISE), .SEED(SEED)
+      ) dut (
+        .VDD(vdd_pin), .VSS(vss_pin), .INP(inp), .INN(inn), .EN(en),
+        .OUTP(outp), .OUTN(outn)
+      );
+    end else begin : fitted
+      itadeg #(
+        .GAIN(GAIN), .A3(A3), .VOS(VOS), .POLE_HZ(POLE_HZ), .VN(VN),
+        .STEP_NS(STEP_NS), .NOISE(NOISE), .SEED(SEED)
+      ) dut (
+        .VDD(vdd_pin), .VSS(vss_pin), .INP(inp), .INN(inn), .EN(en),
+        .OUTP(outp), .OUTN(outn)
+      );
+    end
+  endgenerate
 
   // drive the inputs 1 ns after each model step, so the model never races them
   initial begin

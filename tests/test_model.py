@@ -157,6 +157,18 @@ def test_model_noise(tmp_path):
     assert measured == pytest.approx(expected, rel=0.15)
 
 
+def test_model_header_ignores_the_testbench(tmp_path):
+    # HEADER 1 runs the module with its own defaults: a fitted gain of 5 and a3 of -20 must not reach it
+    fitted = thd_fft.thd(*run_testbench(tmp_path, GAIN=5.0, A3=-20.0, NOISE=0))
+    shipped = thd_fft.thd(*run_testbench(tmp_path, GAIN=5.0, A3=-20.0, NOISE=0, HEADER=1))
+    print(f"fitted {fitted['fund_vpp']:.4f} Vpp {fitted['thd_dbc']:.2f} dBc, "
+          f"header {shipped['fund_vpp']:.4f} Vpp {shipped['thd_dbc']:.2f} dBc")
+    assert fitted["fund_vpp"] == pytest.approx(2 * 5.0 * 0.05, rel=0.01)
+    # the header's gain is the amplifier's 20 dB
+    assert shipped["fund_vpp"] == pytest.approx(1.0, rel=0.02)
+    assert shipped["thd_dbc"] < fitted["thd_dbc"] - 10
+
+
 def test_model_disabled(tmp_path):
     # EN never rises, so both outputs stay at VSS
     time, vout = run_testbench(tmp_path, GAIN=9.98, A3=-2.04, NOISE=0, VDD=3.3, EN_DELAY_NS=2e6)
