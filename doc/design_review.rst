@@ -306,3 +306,9 @@ rows in ``signoff/itadeg.toml``. No limit was eased.
        supply at VIL near 0.2 uA at fast.
      - Own row ``enable_vil_supply`` (at most 1 uA at VIL, VDD 3.0 and
        3.6 V, every corner).
+   * - R1
+     - The model's header defaults (gain 9.96, a3 -0.10 V/V³, pole 28 MHz)
+       put its THD 24.8 dB from the transistors at typical.
+     - medium
+     - The header holds the typical fit.
+     - Own row ``model_header_thd`` at typical.

@@ -3,12 +3,13 @@
 `timescale 1ns / 1ps
 
 module itadeg #(
-  // fitted at one corner by make model
-  parameter real GAIN     = 9.96,      // differential gain, V/V
-  parameter real A3       = -0.10,     // third-order term, V per V cubed of input
+  // The typical fit (tt, 3.3 V, 27 C) of `make model CORNER=typical` on the five extracted
+  // blocks. For another corner, override them with that corner's fit.
+  parameter real GAIN     = 9.9688,    // differential gain, V/V
+  parameter real A3       = -1.7242,   // third-order term, V per V cubed of input
   parameter real VOS      = 0.0,       // input offset, V
-  parameter real POLE_HZ  = 28.0e6,    // one pole
-  parameter real VN       = 17.5e-9,   // white input noise, V/sqrt(Hz)
+  parameter real POLE_HZ  = 4.2248e6,  // one pole
+  parameter real VN       = 17.51e-9,  // white input noise, V/sqrt(Hz)
   parameter real CM_RATIO = 0.31,      // output common mode against the supply
   parameter real STEP_NS  = 5.0,       // update step
   parameter integer NOISE = 1,         // 0 turns the noise source off

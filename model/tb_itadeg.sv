@@ -4,12 +4,12 @@
 
 module tb_itadeg;
 
-  // model parameters, set by make model
-  parameter real GAIN    = 9.96;
-  parameter real A3      = -0.10;
+  // model parameters: the typical fit, as in the model's header; the model bench passes each corner's fit
+  parameter real GAIN    = 9.9688;
+  parameter real A3      = -1.7242;
   parameter real VOS     = 0.0;
-  parameter real POLE_HZ = 28.0e6;
-  parameter real VN      = 17.5e-9;
+  parameter real POLE_HZ = 4.2248e6;
+  parameter real VN      = 17.51e-9;
   parameter integer NOISE = 0;
   parameter integer SEED  = 1;
   parameter integer HEADER = 0;

@@ -123,7 +123,7 @@ The input-referred noise is flat at {{white_nv}} nV/√Hz above a few hundred ki
 
 ## SystemVerilog model
 
-`model/itadeg.sv` is a real-valued model for chip simulations in Icarus Verilog (`iverilog -g2012`). Its ports are those of the cell, all of type real: VDD, VSS, INP, INN, EN, OUTP and OUTN. Every update step it forms the input difference vin = INP - INN + VOS + vn, where vn is white noise of density VN from a seeded normal source, applies the static curve GAIN·vin + A3·vin³ and passes the result through one pole at POLE_HZ. The outputs are that difference split about VSS + 0.31·(VDD - VSS). With EN below half the supply both outputs sit at VSS. The parameters sit in the module's header, so you override them per instance.
+`model/itadeg.sv` is a real-valued model for chip simulations in Icarus Verilog (`iverilog -g2012`). Its ports are those of the cell, all of type real: VDD, VSS, INP, INN, EN, OUTP and OUTN. Every update step it forms the input difference vin = INP - INN + VOS + vn, where vn is white noise of density VN from a seeded normal source, applies the static curve GAIN·vin + A3·vin³ and passes the result through one pole at POLE_HZ. The outputs are that difference split about VSS + 0.31·(VDD - VSS). With EN below half the supply both outputs sit at VSS. The parameters sit in the module's header, so you override them per instance. The header holds the typical fit of the table below, and the row model_header_thd holds the model with those values within 3 dB of the transistor THD at typical. At another corner, pass that corner's fit.
 
 | Parameter | Meaning | Unit |
 |---|---|---|

@@ -295,6 +295,21 @@ transistor THD at 10 kHz is therefore set by the static curve, and the pole
 near 28 MHz adds nothing measurable. The fit's largest residual is 3.4 uV at
 slow, against a third-order deviation near 0.25 mV at full scale.
 
+## Model header defaults
+
+The header of `model/itadeg.sv` (and of its testbench) still held the values of
+the model's first version: GAIN 9.96, A3 -0.10 V/V³, POLE_HZ 28 MHz and VN
+17.5 nV/rtHz. The model bench passes every fitted parameter with `-P`, and the
+model's tests set their own, so nothing ran the module with its defaults. The
+model bench now also runs it with its header values (testbench parameter
+HEADER, noise off), and the row model_header_thd holds that THD within 3 dB of
+the transistors at typical. On the old header it read 24.80 dB: -104.05 dBc
+against -79.25 dBc (`make model CORNER=typical`, all five blocks extracted),
+since A3 was about a seventeenth of the fit and the pole 6.6 times the fitted
+4.22 MHz. The header now holds the typical fit of that run (GAIN 9.9688, A3
+-1.7242, POLE_HZ 4.2248 MHz, VN 17.51 nV/rtHz, VOS 0), and the same command
+reads 0.073 dB.
+
 ## Flicker corner of the input noise
 
 The noise spectrum from 100 Hz to 10 MHz (`signoff sim signoff/itadeg.toml
