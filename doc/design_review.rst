@@ -312,3 +312,10 @@ rows in ``signoff/itadeg.toml``. No limit was eased.
      - medium
      - The header holds the typical fit.
      - Own row ``model_header_thd`` at typical.
+   * - R2
+     - The datasheet said EN low or open clamps both outputs to VSS, but while
+       VDD ramps they rise first, and a fast ramp briefly enables the
+       amplifier.
+     - low
+     - The datasheet narrows the claim to VDD being up and says so.
+     - None: a change to the text alone.
