@@ -4,7 +4,7 @@
 
 itadeg is a fully differential current-feedback instrumentation amplifier for a bridge-sensor front end on IHP SG13G2. It gives 20.0 dB of differential gain, set by a ratio of rppd resistors, and drives a 20 kohm, 2 pF differential ADC sampling load with its output common mode at 0.31 VDD. It runs from 3.0 to 3.6 V over -40 to 105 C and is built only from the kit's 3.3 V devices (sg13_hv_nmos, sg13_hv_pmos), rppd resistors and MIM capacitors.
 
-Each input drives a PMOS flipped voltage follower (FVF). The two followers hold the input difference across the resistor R1, and the shunt device M2 of each follower carries the resulting current. A matched copy of that current, from M2C, passes through a folded common-gate cascode into the load resistors R2, and isolated NMOS source followers drive the ADC. The gain is 2·R2/R1·A_OUT, where A_OUT is the loss of the output followers into the load. R1 is three rppd units and each half of R2 is sixteen, so 2·R2/R1 is 10.67 and A_OUT brings it to 20.0 dB. EN passes a Schmitt trigger with a pull-down, so 3.3 V logic drives it at any supply and an open pin disables the amplifier. When EN is low every current stops and both outputs are clamped to VSS.
+Each input drives a PMOS flipped voltage follower (FVF). The two followers hold the input difference across the resistor R1, and the shunt device M2 of each follower carries the resulting current. A matched copy of that current, from M2C, passes through a folded common-gate cascode into the load resistors R2, and isolated NMOS source followers drive the ADC. The gain is 2·R2/R1·A_OUT, where A_OUT is the loss of the output followers into the load. R1 is three rppd units and each half of R2 is sixteen, so 2·R2/R1 is 10.67 and A_OUT brings it to 20.0 dB. EN passes a Schmitt trigger with a pull-down, so 3.3 V logic drives it at any supply and an open pin disables the amplifier. When EN is low every current stops and both outputs are clamped to VSS once VDD is up. While VDD ramps they are not held: they rise before the clamps take hold, and a fast ramp briefly enables the amplifier.
 
 ## Pins
 
@@ -14,7 +14,7 @@ Each input drives a PMOS flipped voltage follower (FVF). The two followers hold 
 | VSS | ground | substrate |
 | INP, INN | input | bridge, common mode 1.0 to 1.6 V, ±50 mV differential full scale |
 | OUTP, OUTN | output | 1 Vpp differential into 20 kohm and 2 pF across the pair, common mode 0.31 VDD |
-| EN | input | 3.3 V CMOS (VIH 2.4 V, VIL 0.8 V at every supply), weak pull-down; high enables, low or open cuts every current and clamps both outputs to VSS |
+| EN | input | 3.3 V CMOS (VIH 2.4 V, VIL 0.8 V at every supply), weak pull-down; high enables, low or open cuts every current and clamps both outputs to VSS once VDD is up. While VDD ramps the outputs are not held: they rise before the clamps take hold, and a fast ramp briefly enables the amplifier. |
 
 ## Block diagram
 
@@ -95,6 +95,7 @@ Every figure in this section comes from `signoff run signoff/itadeg.toml` at the
 | powerdown_wake_cm | ≤ 50 mV | 6.604 mV | slow_hot vcm=1.0 | met | extracted | `signoff sim signoff/itadeg.toml powerdown --corner slow_hot --at vcm=1.0` |
 | reference_current | 4 to 25 uA | 7.554 uA | slow | met | extracted | `signoff sim signoff/itadeg.toml bias --corner slow` |
 | model_gain | 19.5 to 20.5 dB | 19.94 dB | slow | met | model, fitted on the extracted circuit | `signoff sim signoff/itadeg.toml model --corner slow` |
+| model_header_thd | ≤ 3 dB | 0.073 dB | typical | met | model, fitted on the extracted circuit | `signoff sim signoff/itadeg.toml model --corner typical` |
 | overload_cm | ≤ 50 mV | 0.592 mV | slow | met | extracted | `signoff sim signoff/itadeg.toml overload --corner slow` |
 | snr_wideband | ≥ 56 dB | 58.02 dB | fast | met | extracted | `signoff sim signoff/itadeg.toml noise --corner fast` |
 | enable_vih_gain | ≤ 0.02 dB | 0 dB | typical vdd=3.0 | met | extracted | `signoff sim signoff/itadeg.toml enable --corner typical --at vdd=3.0` |
@@ -249,7 +250,7 @@ The input-referred noise is flat at 15.5 nV/√Hz above a few hundred kilohertz 
 
 ## SystemVerilog model
 
-`model/itadeg.sv` is a real-valued model for chip simulations in Icarus Verilog (`iverilog -g2012`). Its ports are those of the cell, all of type real: VDD, VSS, INP, INN, EN, OUTP and OUTN. Every update step it forms the input difference vin = INP - INN + VOS + vn, where vn is white noise of density VN from a seeded normal source, applies the static curve GAIN·vin + A3·vin³ and passes the result through one pole at POLE_HZ. The outputs are that difference split about VSS + 0.31·(VDD - VSS). With EN below half the supply both outputs sit at VSS. The parameters sit in the module's header, so you override them per instance.
+`model/itadeg.sv` is a real-valued model for chip simulations in Icarus Verilog (`iverilog -g2012`). Its ports are those of the cell, all of type real: VDD, VSS, INP, INN, EN, OUTP and OUTN. Every update step it forms the input difference vin = INP - INN + VOS + vn, where vn is white noise of density VN from a seeded normal source, applies the static curve GAIN·vin + A3·vin³ and passes the result through one pole at POLE_HZ. The outputs are that difference split about VSS + 0.31·(VDD - VSS). With EN below half the supply both outputs sit at VSS. The parameters sit in the module's header, so you override them per instance. The header holds the typical fit of the table below, and the row model_header_thd holds the model with those values within 3 dB of the transistor THD at typical. At another corner, pass that corner's fit.
 
 | Parameter | Meaning | Unit |
 |---|---|---|
